@@ -1,0 +1,23 @@
+suture-lna noise: spot noise figure at 2.44 GHz
+.include ../circuits/lna.spice
+.include ../circuits/mixer_load.spice
+
+vsup vdd 0 {vdd}
+ven en_drive 0 {vdd}
+xenbuf en en_drive vdd 0 sg13g2_buf_1
+xlna rfin rfout en vdd 0 lna
+xload rfout vdd 0 mixer_load
+
+* 50 ohm source
+vsrc emf 0 dc 0 ac 1
+rs emf rfin 50
+
+.control
+noise v(rfout) vsrc lin 1 2.44g 2.44g 1
+* IEEE noise factor: the source's share referred to 290 K, whatever the run's temperature
+let kelvin = @rs[temp] + 273.15
+let excess = (onoise_spectrum^2 - onoise_rs^2)/onoise_rs^2
+let nf_db = 10*log10(1 + excess*kelvin/290)
+print nf_db
+.endc
+.end

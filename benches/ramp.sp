@@ -1,0 +1,30 @@
+suture-lna ramp: PTAT start-up at the end of a 10 us supply ramp, en tied high
+.include ../circuits/lna.spice
+.include ../circuits/mixer_load.spice
+
+* op: the supply up (the final current); transient: from 0 V
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+xenbuf en vdd vdd 0 sg13g2_buf_1
+xlna rfin rfout en vdd 0 lna
+xload rfout vdd 0 mixer_load
+vsrc emf 0 dc 0
+rs emf rfin 50
+
+.control
+save vdd @q.xlna.xcore.xin.xq1.qnpn13g2[ic] @q.xlna.xcore.xin.xq2.qnpn13g2[ic] @q.xlna.xcore.xin.xq3.qnpn13g2[ic]
+op
+let i_final = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic]
+
+tran 5n 14u 0 10n
+let i_in = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic]
+let error = abs(i_in/op1.i_final - 1)
+meas tran settled when error=0.05 fall=last from=1u to=14u
+meas tran error_end find error at=14u
+* within 5% before the ramp ends counts as settled at its end
+let settle_us = (settled - 10u)*1e6
+if settle_us < 0
+  let settle_us = 0
+end
+print settle_us error_end
+.endc
+.end

@@ -1,0 +1,31 @@
+* Common-base input stage
+
+.subckt cb_input rfin e ch b c vss
+
+* input device
+xq1 c b e vss npn13G2 Nx=10
+xq2 c b e vss npn13G2 Nx=10
+xq3 c b e vss npn13G2 Nx=10
+
+* coupling cap
+* Top plate on the emitter to keep the bottom plate's substrate load on the pad side.
+xcc e rfin cap_cmim w=73u l=73u
+
+* baseband emitter resistor
+xre1 ch vss vss rsil w=2u l=7u
+xre2 ch vss vss rsil w=2u l=7u
+
+* choke trim
+xce1 ch vss cap_cmim w=68u l=68u
+xce2 ch vss cap_cmim w=68u l=68u
+xce3 ch vss cap_cmim w=68u l=68u
+xce4 ch vss cap_cmim w=68u l=68u
+xce5 ch vss cap_cmim w=68u l=68u
+
+* wire loads
+xwe e vss cparasitic c=20f
+xwb b vss cparasitic c=10f
+xwc c vss cparasitic c=15f
+xwch ch vss cparasitic c=10f
+
+.ends cb_input

@@ -1,0 +1,104 @@
+#!/usr/bin/env tclsh
+# Types out ptat_core.spice, whose arrays of npn and rsil units are regular.
+# usage: tclsh circuits/ptat_core.tcl   (writes circuits/ptat_core.spice beside this script)
+
+# R_PTAT count sets gm R_E: it is ln N x (R_REF / R_PTAT) x (1 + re / (R_E + R_DC))
+set ptat_units 57
+set ref_units 6
+set unit "rsil w=2u l=7u"
+set pmos_unit "sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u"
+
+set lines {}
+proc emit {args} {
+    global lines
+    lappend lines [join $args " "]
+}
+
+emit "* delta-VBE PTAT core with error amplifier"
+emit "* Written by ptat_core.tcl; edit that script, not this file."
+emit ".subckt ptat_core ea pgate vref pd pdb vdd vss"
+emit ""
+emit "* branch mirrors and reference copy"
+emit "xpa na pgate vdd vdd $pmos_unit"
+emit "xpb nb pgate vdd vdd $pmos_unit"
+emit "xpref vref pgate vdd vdd $pmos_unit"
+emit ""
+emit "* Qa, 10 x Nx 1"
+for {set index 0} {$index < 10} {incr index} {
+    emit "xqa$index na na vss vss npn13G2 Nx=1"
+}
+emit ""
+emit "* Qb, 20 x Nx 10, N = 20"
+for {set index 0} {$index < 20} {incr index} {
+    emit "xqb$index nq nq vss vss npn13G2 Nx=10"
+}
+emit ""
+emit "* R_PTAT, $ptat_units units, about 46 uA"
+for {set index 0} {$index < $ptat_units} {incr index} {
+    set top [expr {$index == 0 ? "nb" : "rp$index"}]
+    set bottom [expr {$index == $ptat_units - 1 ? "nq" : "rp[expr {$index + 1}]"}]
+    emit "xrp$index $top $bottom vss $unit"
+}
+emit ""
+emit "* R_REF, $ref_units units, vref about 8 mV"
+for {set index 0} {$index < $ref_units} {incr index} {
+    set top [expr {$index == 0 ? "vref" : "rr$index"}]
+    set bottom [expr {$index == $ref_units - 1 ? "vss" : "rr[expr {$index + 1}]"}]
+    emit "xrr$index $top $bottom vss $unit"
+}
+
+foreach block {
+{
+* error amplifier, Qb side on the diode half
+* 200 um2 each: the offset adds straight to delta-VBE. L = 10u keeps VGS near 0.38 V for the tail at ss.
+xm1 mirror nb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+xm2 ea na tail vss sg13_lv_nmos w=20u l=10u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+* unit density, so the mirror node sits at pgate's level
+xml1 mirror mirror vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=17.4p ad=17.4p ps=123.48u pd=123.48u
+xml2 ea mirror vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=17.4p ad=17.4p ps=123.48u pd=123.48u
+}
+{
+* tail from a pgate copy, 2:3
+xptail tailbias pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xnb1 tailbias tailbias vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+xnb2 tailbias tailbias vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+xnt0 tail tailbias tailfoot vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+xnt1 tail tailbias tailfoot vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+xnt2 tail tailbias tailfoot vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+xtailon tailfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.16u pd=21.16u
+}
+{
+* start-up balance
+* about 0.5 pF, evens the charging of the two branches, so the amplifier does not overshoot
+xcna na vss cap_cmim w=18u l=18u
+}
+{
+* power-down clamps
+xoffea ea pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xoffpg pgate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xofftail tailbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Grounding both branch nodes in power-down keeps the input pair off, because the tail
+* devices leak several hundred nA at ff, 85 C.
+xoffna na pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xoffnb nb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+}
+{
+* wire loads
+xwnb nb vss cparasitic c=5f
+xwnq nq vss cparasitic c=5f
+xwea ea vss cparasitic c=5f
+xwpgate pgate vss cparasitic c=5f
+xwvref vref vss cparasitic c=5f
+xwtail tail vss cparasitic c=5f
+}
+} {
+    foreach line [split [string trimright $block] "\n"] {
+        emit $line
+    }
+}
+emit ""
+emit ".ends ptat_core"
+
+set handle [open [file join [file dirname [info script]] ptat_core.spice] w]
+puts $handle [join $lines "\n"]
+close $handle

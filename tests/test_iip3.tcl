@@ -1,0 +1,109 @@
+#!/usr/bin/env tclsh
+# Tests of the two-tone measurement (benches/iip3.tcl) on cases with known answers.
+
+set here [file dirname [file normalize [info script]]]
+set measurement [file join [file dirname $here] benches iip3.tcl]
+source [file join $here cases two_tone_cases.tcl]
+
+set passed 0
+set failed 0
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] iip3-test-[pid]]
+
+proc check {name condition detail} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "ok    $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+# runs the measurement on a fresh folder filled by the script given; returns {exit-code stdout stderr}
+proc measure {script} {
+    global scratch measurement
+    file delete -force $scratch
+    file mkdir $scratch
+    uplevel #0 [list set folder $scratch]
+    uplevel #0 $script
+    set code [catch {exec tclsh $measurement $scratch 2>@1} output]
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)$" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# known cubic
+set expected [cases::cubic_iip3 10.0 -50.0]
+lassign [measure {cases::cubic $folder 0.01 10.0 -50.0}] code output
+set value [figure $output iip3_dbm]
+check "cubic IIP3 within 0.1 dB of [format %.3f $expected] dBm" \
+    {$code == 0 && $value ne "" && abs($value - $expected) < 0.1} "exit $code, got '$value': $output"
+set cubic $value
+
+# a factor of 2 in a3 is 3.01 dB of IIP3, and a factor of 2 in gain is 6.02 dB
+lassign [measure {cases::cubic $folder 0.01 10.0 -100.0}] code output
+set value [figure $output iip3_dbm]
+check "doubled a3 lowers IIP3 by 3.01 dB" \
+    {$code == 0 && $value ne "" && $cubic ne "" && abs($cubic - $value - 3.0103) < 0.1} "exit $code, got '$value' against '$cubic'"
+lassign [measure {cases::cubic $folder 0.01 10.0 -50.0; cases::write_gain $folder {10.0 10.0 10.0 10.0}}] code output
+set value [figure $output iip3_dbm]
+check "doubled gain lowers IIP3 by 6.02 dB" \
+    {$code == 0 && $value ne "" && $cubic ne "" && abs($cubic - $value - 6.0206) < 0.1} "exit $code, got '$value' against '$cubic'"
+
+# unequal tones and products, each referred through its own gain; the worse product wins in either order
+set gains {2.0 3.0 2.5 4.0}
+foreach {label amplitudes} {
+    "lower product worse"          {4e-5 0.10 0.08 1e-5}
+    "upper product worse"          {1e-5 0.10 0.08 4e-5}
+    "tones swapped, lower worse"   {4e-5 0.08 0.10 1e-5}
+    "tones swapped, upper worse"   {1e-5 0.08 0.10 4e-5}
+} {
+    set expected [cases::tones_iip3 $amplitudes $gains]
+    lassign [measure [list cases::tones $scratch $amplitudes $gains]] code output
+    set value [figure $output iip3_dbm]
+    check "$label: [format %.3f $expected] dBm" {$code == 0 && $value ne "" && abs($value - $expected) < 0.01} \
+        "exit $code, got '$value': $output"
+}
+set low  [cases::tones_iip3 {4e-5 0.10 0.08 1e-5} $gains]
+set high [cases::tones_iip3 {1e-5 0.10 0.08 4e-5} $gains]
+check "the two orders give different answers" {abs($low - $high) > 1.0} "$low against $high"
+
+# base drift across the window
+foreach {drift passes} {0.02 1 -0.02 1 0.08 0 -0.08 0} {
+    lassign [measure [list cases::tones $scratch {4e-5 0.10 0.08 1e-5} $gains [cases::drifting_base $drift]]] code output
+    set value [figure $output base_drift_mv]
+    if {$passes} {
+        check "drift of $drift mV is read and passes" \
+            {$code == 0 && $value ne "" && abs($value - $drift) < 1e-4 && [figure $output iip3_dbm] ne ""} "exit $code, got '$value': $output"
+    } else {
+        check "drift of $drift mV fails the run with no IIP3" \
+            {$code != 0 && [figure $output iip3_dbm] eq "" && [string match *moved* $output]} "exit $code: $output"
+    }
+}
+
+# missing and garbled inputs fail with a message and no figure
+set broken {
+    "missing waveform file"   {cases::tones $folder {4e-5 0.1 0.08 1e-5} {2 3 2.5 4}; file delete [file join $folder two_tone_wave.dat]}
+    "missing gain file"       {cases::tones $folder {4e-5 0.1 0.08 1e-5} {2 3 2.5 4}; file delete [file join $folder two_tone_gain.dat]}
+    "empty waveform file"     {cases::tones $folder {4e-5 0.1 0.08 1e-5} {2 3 2.5 4}; close [open [file join $folder two_tone_wave.dat] w]}
+    "short window"            {cases::write_wave $folder "cos(\$t)" 0.85 3000; cases::write_gain $folder {2 3 2.5 4}}
+    "garbled number"          {cases::tones $folder {4e-5 0.1 0.08 1e-5} {2 3 2.5 4}; exec sed -i {100s/ 2\.[0-9]*e-08 / abc /} [file join $folder two_tone_wave.dat]}
+    "missing column"          {cases::tones $folder {4e-5 0.1 0.08 1e-5} {2 3 2.5 4}; exec sed -i {1s/base/bass/} [file join $folder two_tone_wave.dat]}
+    "nan in the output"       {cases::tones $folder {4e-5 0.1 0.08 1e-5} {2 3 2.5 4}; exec sed -i {200s/[-0-9.e+]* *$/nan /} [file join $folder two_tone_wave.dat]}
+    "gain missing a product"  {cases::tones $folder {4e-5 0.1 0.08 1e-5} {2 3 2.5 4}; exec sed -i {/^ 2.48/d} [file join $folder two_tone_gain.dat]}
+}
+foreach {label script} $broken {
+    lassign [measure $script] code output
+    check "$label fails with a message" \
+        {$code != 0 && [figure $output iip3_dbm] eq "" && [string match *iip3:* $output]} "exit $code: $output"
+}
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 
-.PHONY: all typical check test-measurement signoff pending lock clean
+.PHONY: all typical check test-measurement signoff pending lock clean build/ptat_core.spice
 
 all: typical
 
@@ -13,7 +13,7 @@ typical:
 	$(SIM) noise --corner tt
 	$(SIM) two_tone --corner tt
 
-check: test-measurement signoff pending
+check: test-measurement build/ptat_core.spice signoff pending
 
 test-measurement:
 	tclsh tests/test_iip3.tcl
@@ -25,6 +25,11 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
 	done
+
+# the generated netlist, rebuilt for signoff to compare with the committed one
+build/ptat_core.spice: circuits/ptat_core.tcl
+	mkdir -p build
+	tclsh circuits/ptat_core.tcl $@
 
 pending:
 	@echo "== signoff/pending"

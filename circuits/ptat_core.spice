@@ -41,7 +41,7 @@ xqb17 nq nq vss vss npn13G2 Nx=10
 xqb18 nq nq vss vss npn13G2 Nx=10
 xqb19 nq nq vss vss npn13G2 Nx=10
 
-* R_PTAT, 57 units, about 46 uA
+* R_PTAT, 57 units, about 48 uA
 xrp0 nb rp1 vss rsil w=2u l=7u
 xrp1 rp1 rp2 vss rsil w=2u l=7u
 xrp2 rp2 rp3 vss rsil w=2u l=7u
@@ -100,7 +100,7 @@ xrp54 rp54 rp55 vss rsil w=2u l=7u
 xrp55 rp55 rp56 vss rsil w=2u l=7u
 xrp56 rp56 nq vss rsil w=2u l=7u
 
-* R_REF, 6 units, vref about 8 mV
+* R_REF, 6 units, vref about 8.5 mV
 xrr0 vref rr1 vss rsil w=2u l=7u
 xrr1 rr1 rr2 vss rsil w=2u l=7u
 xrr2 rr2 rr3 vss rsil w=2u l=7u

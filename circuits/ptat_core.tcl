@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Types out ptat_core.spice, whose arrays of npn and rsil units are regular.
-# usage: tclsh circuits/ptat_core.tcl   (writes circuits/ptat_core.spice beside this script)
+# usage: tclsh circuits/ptat_core.tcl ?OUTPUT?   (default: ptat_core.spice beside this script)
 
 # R_PTAT count sets gm R_E: it is ln N x (R_REF / R_PTAT) x (1 + re / (R_E + R_DC))
 set ptat_units 57
@@ -33,19 +33,21 @@ for {set index 0} {$index < 20} {incr index} {
     emit "xqb$index nq nq vss vss npn13G2 Nx=10"
 }
 emit ""
-emit "* R_PTAT, $ptat_units units, about 46 uA"
-for {set index 0} {$index < $ptat_units} {incr index} {
-    set top [expr {$index == 0 ? "nb" : "rp$index"}]
-    set bottom [expr {$index == $ptat_units - 1 ? "nq" : "rp[expr {$index + 1}]"}]
-    emit "xrp$index $top $bottom vss $unit"
+# a series chain of rsil units from top to bottom, every unit its own instance
+proc chain {prefix count top bottom} {
+    global unit
+    for {set index 0} {$index < $count} {incr index} {
+        set upper [expr {$index == 0 ? $top : "$prefix$index"}]
+        set lower [expr {$index == $count - 1 ? $bottom : "$prefix[expr {$index + 1}]"}]
+        emit "x$prefix$index $upper $lower vss $unit"
+    }
 }
+
+emit "* R_PTAT, $ptat_units units, about 48 uA"
+chain rp $ptat_units nb nq
 emit ""
-emit "* R_REF, $ref_units units, vref about 8 mV"
-for {set index 0} {$index < $ref_units} {incr index} {
-    set top [expr {$index == 0 ? "vref" : "rr$index"}]
-    set bottom [expr {$index == $ref_units - 1 ? "vss" : "rr[expr {$index + 1}]"}]
-    emit "xrr$index $top $bottom vss $unit"
-}
+emit "* R_REF, $ref_units units, vref about 8.5 mV"
+chain rr $ref_units vref vss
 
 foreach block {
 {
@@ -99,6 +101,7 @@ xwtail tail vss cparasitic c=5f
 emit ""
 emit ".ends ptat_core"
 
-set handle [open [file join [file dirname [info script]] ptat_core.spice] w]
+set output [expr {$argc > 0 ? [lindex $argv 0] : [file join [file dirname [info script]] ptat_core.spice]}]
+set handle [open $output w]
 puts $handle [join $lines "\n"]
 close $handle

@@ -5,38 +5,8 @@ set here [file dirname [file normalize [info script]]]
 set measurement [file join [file dirname $here] benches iip3.tcl]
 source [file join $here cases two_tone_cases.tcl]
 
-set passed 0
-set failed 0
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] iip3-test-[pid]]
-
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
-
-# runs the measurement on a fresh folder filled by the script given; returns {exit-code stdout stderr}
-proc measure {script} {
-    global scratch measurement
-    file delete -force $scratch
-    file mkdir $scratch
-    uplevel #0 [list set folder $scratch]
-    uplevel #0 $script
-    set code [catch {exec tclsh $measurement $scratch 2>@1} output]
-    return [list $code $output]
-}
-
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
+source [file join $here harness.tcl]
 
 # known cubic
 set expected [cases::cubic_iip3 10.0 -50.0]
@@ -104,6 +74,4 @@ foreach {label script} $broken {
         {$code != 0 && [figure $output iip3_dbm] eq "" && [string match *iip3:* $output]} "exit $code: $output"
 }
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

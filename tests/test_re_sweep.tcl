@@ -5,37 +5,8 @@ set here [file dirname [file normalize [info script]]]
 set measurement [file join [file dirname $here] benches re_sweep.tcl]
 source [file join $here cases two_tone_cases.tcl]
 
-set passed 0
-set failed 0
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] re-sweep-test-[pid]]
-
-proc check {name condition detail} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
-
-proc measure {script} {
-    global scratch measurement
-    file delete -force $scratch
-    file mkdir $scratch
-    uplevel #0 [list set folder $scratch]
-    uplevel #0 $script
-    set code [catch {exec tclsh $measurement $scratch 2>@1} output]
-    return [list $code $output]
-}
-
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
+source [file join $here harness.tcl]
 
 # IIP3 = 6 - 400 (x - 0.36)^2 about the peak, and a line through -5 dBm at gm R_E = 1
 proc parabola {x} {
@@ -85,6 +56,4 @@ foreach {label script} {
         {$code != 0 && [figure $output peak_gm_re] eq "" && [string match *re_sweep:* $output]} "exit $code: $output"
 }
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

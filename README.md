@@ -101,7 +101,7 @@ the block was designed, and not kept in the project) read 15.0 + j1.0 ohm there 
 
 The base buffer's loop is slow on purpose. The junction sees the loop's response divided by the emitter
 follower's gain, so a loop of a few MHz would reshape R_E at 40 MHz and let the bias drift inside the two-tone
-window. It crosses over near 77 kHz in steady state. On wake the startup block first precharges the base from
+window. In the run of the table above it crosses over at 77 kHz in steady state (loops testbench, tt). On wake the startup block first precharges the base from
 a diode-connected replica npn fed by seven PTAT units, then runs the loop in a fast mode that trims the
 replica's mismatch, then hands over to the slow mode. The timer waits until vdd exceeds 1.3 VBE, so on a slow
 supply ramp the sequence runs once the buffer can hold the base.

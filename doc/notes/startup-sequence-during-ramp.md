@@ -8,4 +8,6 @@ until 12.6 us to bring I_in within 5%: the ramp testbench read 2.6 us after the 
 
 We added a supply-good condition to the timer. The timer is held in reset until vdd exceeds 1.3 VBE,
 sensed by an npn on a divider of 13 equal rhigh units, and once the timer has run a supply dip does not
-restart it. The same testbench then settled before the ramp ended at tt, slow and fast.
+restart it. The same testbench then settled before the ramp ended at tt, slow and fast, and a copy of it with extra
+measures showed the timer arming at 0.91 V (tt), 1.01 V (slow) and 0.80 V (fast), 74 mV under the lowest
+supply at the slow corner.

@@ -3,9 +3,13 @@
 .subckt cb_input rfin e ch b c vss
 
 * input device
+* Six instances halve re, so its share of R_E swings less with the HBT corner and temperature.
 xq1 c b e vss npn13G2 Nx=10
 xq2 c b e vss npn13G2 Nx=10
 xq3 c b e vss npn13G2 Nx=10
+xq4 c b e vss npn13G2 Nx=10
+xq5 c b e vss npn13G2 Nx=10
+xq6 c b e vss npn13G2 Nx=10
 
 * coupling cap
 * Top plate on the emitter to keep the bottom plate's substrate load on the pad side.

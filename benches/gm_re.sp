@@ -12,17 +12,32 @@ rs emf rfin 50
 
 .control
 op
-let gm = @q.xlna.xcore.xin.xq1.qnpn13g2[gm] + @q.xlna.xcore.xin.xq2.qnpn13g2[gm] + @q.xlna.xcore.xin.xq3.qnpn13g2[gm] + @q.xlna.xcore.xin.xq4.qnpn13g2[gm] + @q.xlna.xcore.xin.xq5.qnpn13g2[gm] + @q.xlna.xcore.xin.xq6.qnpn13g2[gm]
-let ic = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic] + @q.xlna.xcore.xin.xq4.qnpn13g2[ic] + @q.xlna.xcore.xin.xq5.qnpn13g2[ic] + @q.xlna.xcore.xin.xq6.qnpn13g2[ic]
-let ib = @q.xlna.xcore.xin.xq1.qnpn13g2[ib] + @q.xlna.xcore.xin.xq2.qnpn13g2[ib] + @q.xlna.xcore.xin.xq3.qnpn13g2[ib] + @q.xlna.xcore.xin.xq4.qnpn13g2[ib] + @q.xlna.xcore.xin.xq5.qnpn13g2[ib] + @q.xlna.xcore.xin.xq6.qnpn13g2[ib]
-* R_E as the junction sees it at DC: choke and rsil from the emitter pin, plus the
-* devices' own emitter resistance, 28.5 ohm / Nx each at 27 C with the model's exponent -0.42
 let kelvin = @rs[temp] + 273.15
+
+* input devices in parallel
+* Each instance's re is the model's own, scaled to its junction temperature (ambient plus self-heating).
+let gm = 0
+let ic = 0
+let ib = 0
+let conductance = 0
+foreach device xq1 xq2 xq3 xq4 xq5 xq6
+  let gm = gm + @q.xlna.xcore.xin.{$device}.qnpn13g2[gm]
+  let ic = ic + @q.xlna.xcore.xin.{$device}.qnpn13g2[ic]
+  let ib = ib + @q.xlna.xcore.xin.{$device}.qnpn13g2[ib]
+  let re_model = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[re]
+  let xre = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[xre]
+  let tnom = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[tnom] + 273.15
+  let junction = kelvin + v(xlna.xcore.xin.{$device}.t)
+  let conductance = conductance + 1/(re_model*(junction/tnom)^xre)
+end
+
+* R_E as the junction sees it at DC: choke and rsil from the emitter pin, plus re
 let r_ext = v(xlna.e)/(ic + ib)
-let r_int = 28.5/10/6*(kelvin/300.15)^(-0.42)
-let gm_re = gm*(r_ext + r_int)
+let re_ohm = 1/conductance
+let gm_re = gm*(r_ext + re_ohm)
 let i_in_ma = ic*1e3
 let vref_mv = v(xlna.vref)*1e3
-print i_in_ma vref_mv gm_re
+let offset_mv = (v(xlna.e) - v(xlna.vref))*1e3
+print i_in_ma vref_mv offset_mv re_ohm gm_re
 .endc
 .end

@@ -8,8 +8,8 @@ xenbuf en en_drive vdd 0 sg13g2_buf_1
 xlna rfin rfout en vdd 0 lna
 xload rfout vdd 0 mixer_load
 
-* -25 dBm available per tone, as in two_tone
-.param tone = 35.6m
+* -30 dBm available per tone, the louder of the two_tone levels
+.param tone = 20m
 vtone1 emf mid dc 0 ac 1 sin(0 {tone} 2.40g)
 vtone2 mid 0 dc 0 sin(0 {tone} 2.44g)
 rs emf rfin 50
@@ -23,7 +23,7 @@ let slope = 3.4655e6
 let ends = 4.5002
 let choke = 0.8
 let unit = slope*7e-6 + ends
-echo "point scale gm_re" > re_sweep_points.dat
+echo "point scale gm_re re_ohm" > re_sweep_points.dat
 let point = 0
 * five points about the cancellation, three about gm R_E = 1
 foreach scale 0.65 0.85 1.0 1.15 1.35 3.4 3.67 3.95
@@ -41,17 +41,28 @@ foreach scale 0.65 0.85 1.0 1.15 1.35 3.4 3.67 3.95
 
   set index = "$&point"
   op
-  let gm = @q.xlna.xcore.xin.xq1.qnpn13g2[gm] + @q.xlna.xcore.xin.xq2.qnpn13g2[gm] + @q.xlna.xcore.xin.xq3.qnpn13g2[gm]
-  let ie = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic] + @q.xlna.xcore.xin.xq1.qnpn13g2[ib] + @q.xlna.xcore.xin.xq2.qnpn13g2[ib] + @q.xlna.xcore.xin.xq3.qnpn13g2[ib]
   let kelvin = @rs[temp] + 273.15
-  let gm_re = gm*(v(xlna.e)/ie + 28.5/10/3*(kelvin/300.15)^(-0.42))
-  echo "$index $scale $&gm_re" >> re_sweep_points.dat
+  let gm = 0
+  let ie = 0
+  let conductance = 0
+  foreach device xq1 xq2 xq3 xq4 xq5 xq6
+    let gm = gm + @q.xlna.xcore.xin.{$device}.qnpn13g2[gm]
+    let ie = ie + @q.xlna.xcore.xin.{$device}.qnpn13g2[ic] + @q.xlna.xcore.xin.{$device}.qnpn13g2[ib]
+    let re_model = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[re]
+    let xre = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[xre]
+    let tnom = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[tnom] + 273.15
+    let junction = kelvin + v(xlna.xcore.xin.{$device}.t)
+    let conductance = conductance + 1/(re_model*(junction/tnom)^xre)
+  end
+  let re_ohm = 1/conductance
+  let gm_re = gm*(v(xlna.e)/ie + re_ohm)
+  echo "$index $scale $&gm_re $&re_ohm" >> re_sweep_points.dat
 
   ac lin 4 2.36g 2.48g
   let gain = mag(v(rfout)/v(emf))
   wrdata re_sweep_{$index}_gain.dat gain
 
-  tran 5p 50n 25n 5p
+  tran 2p 50n 25n 2p
   linearize v(rfout) v(xlna.b)
   let out = v(rfout)
   let base = v(xlna.b)

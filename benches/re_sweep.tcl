@@ -10,7 +10,7 @@ proc fail {message} {
 }
 
 set folder [expr {$argc > 0 ? [lindex $argv 0] : ([info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ".")}]
-if {[catch {two_tone::read_table [file join $folder re_sweep_points.dat] {point gm_re}} points]} {
+if {[catch {two_tone::read_table [file join $folder re_sweep_points.dat] {point gm_re re_ohm}} points]} {
     fail $points
 }
 
@@ -18,13 +18,14 @@ if {[catch {two_tone::read_table [file join $folder re_sweep_points.dat] {point 
 set report {}
 set sweep {}
 foreach row $points {
-    lassign $row point gm_re
+    lassign $row point gm_re re_ohm
     set point [expr {int($point)}]
     if {[catch {two_tone::measure $folder re_sweep_$point} result]} {
         fail "point $point: $result"
     }
     set iip3 [dict get $result iip3_dbm]
-    lappend report [format "point%d_gm_re = %.4f" $point $gm_re] [format "point%d_iip3_dbm = %.3f" $point $iip3]
+    lappend report [format "point%d_gm_re = %.4f" $point $gm_re] [format "point%d_re_ohm = %.4f" $point $re_ohm] \
+        [format "point%d_iip3_dbm = %.3f" $point $iip3]
     lappend sweep [list $gm_re $iip3]
 }
 set sweep [lsort -real -index 0 $sweep]

@@ -1,6 +1,6 @@
 # Two-tone IIP3 and base drift from the files that the two_tone and re_sweep benches write.
 # NAME_wave.dat: time out base, uniform steps over one coherent window (wrdata with vector names)
-# NAME_gain.dat: frequency gain, |v(out)/EMF| at 2.36, 2.40, 2.44 and 2.48 GHz
+# GAIN_gain.dat: frequency gain, |v(out)/EMF| at 2.36, 2.40, 2.44 and 2.48 GHz (GAIN defaults to NAME)
 
 namespace eval two_tone {
     variable tone_low   2.40e9
@@ -68,15 +68,18 @@ proc two_tone::dbm {peak_volts gain} {
 }
 
 # a dict of tone_dbm, drift_mv, iip3_low_dbm, iip3_high_dbm and iip3_dbm; an error on bad input or drift
-proc two_tone::measure {folder {name two_tone}} {
+proc two_tone::measure {folder {name two_tone} {gain_name ""}} {
     variable tone_low
     variable tone_high
     variable drift_limit_mv
+    if {$gain_name eq ""} {
+        set gain_name $name
+    }
 
     # gains at the tones and the products
     set spacing [expr {$tone_high - $tone_low}]
     set frequencies [list [expr {$tone_low - $spacing}] $tone_low $tone_high [expr {$tone_high + $spacing}]]
-    set gain_rows [read_table [file join $folder ${name}_gain.dat] {frequency gain}]
+    set gain_rows [read_table [file join $folder ${gain_name}_gain.dat] {frequency gain}]
     set gains {}
     foreach frequency $frequencies {
         set found {}
@@ -86,7 +89,7 @@ proc two_tone::measure {folder {name two_tone}} {
             }
         }
         if {$found eq "" || $found <= 0} {
-            error "${name}_gain.dat has no positive gain at [expr {$frequency / 1e9}] GHz"
+            error "${gain_name}_gain.dat has no positive gain at [expr {$frequency / 1e9}] GHz"
         }
         lappend gains $found
     }
@@ -126,5 +129,39 @@ proc two_tone::measure {folder {name two_tone}} {
     set iip3_low  [expr {(2.0 * $fund_low + $fund_high - $im3_low) / 2.0}]
     set iip3_high [expr {($fund_low + 2.0 * $fund_high - $im3_high) / 2.0}]
     return [dict create tone_dbm [expr {($fund_low + $fund_high) / 2.0}] drift_mv $drift_mv \
+        im3_low_dbm $im3_low im3_high_dbm $im3_high \
         iip3_low_dbm $iip3_low iip3_high_dbm $iip3_high iip3_dbm [expr {min($iip3_low, $iip3_high)}]]
+}
+
+# two runs of the same bench 10 dB apart: each level's IIP3, the IM3 slopes and the worst of both
+proc two_tone::measure_levels {folder quiet loud {gain_name two_tone}} {
+    set first [measure $folder $quiet $gain_name]
+    set second [measure $folder $loud $gain_name]
+    set step [expr {[dict get $second tone_dbm] - [dict get $first tone_dbm]}]
+    if {$step < 3.0} {
+        error [format "the two levels are %.2f dB apart, too close for a slope" $step]
+    }
+    set result [dict create \
+        quiet_tone_dbm [dict get $first tone_dbm] loud_tone_dbm [dict get $second tone_dbm] \
+        quiet_iip3_dbm [dict get $first iip3_dbm] loud_iip3_dbm [dict get $second iip3_dbm] \
+        drift_mv [expr {abs([dict get $first drift_mv]) > abs([dict get $second drift_mv]) ? [dict get $first drift_mv] : [dict get $second drift_mv]}]]
+    foreach product {low high} {
+        set rise [expr {[dict get $second im3_${product}_dbm] - [dict get $first im3_${product}_dbm]}]
+        dict set result slope_${product} [expr {$rise / $step}]
+    }
+
+    # the product that sets the worst IIP3 at either level gives the slope quoted
+    set worst {}
+    foreach run [list $first $second] {
+        foreach product {low high} {
+            set iip3 [dict get $run iip3_${product}_dbm]
+            if {$worst eq "" || $iip3 < [lindex $worst 0]} {
+                set worst [list $iip3 $product]
+            }
+        }
+    }
+    lassign $worst iip3 product
+    dict set result slope [dict get $result slope_$product]
+    dict set result iip3_dbm $iip3
+    return $result
 }

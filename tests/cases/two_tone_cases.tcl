@@ -9,7 +9,7 @@ namespace eval cases {
 }
 
 # out and base are Tcl expressions in t
-proc cases::write_wave {folder out base {rows {}} {name two_tone}} {
+proc cases::write_wave {folder out base {rows {}} {name two_tone_quiet}} {
     variable start
     variable step
     variable count
@@ -35,11 +35,14 @@ proc cases::write_gain {folder gains {name two_tone}} {
     close $handle
 }
 
-# a memoryless cubic behind a matched 50 ohm source: x = EMF/2, out = a1 x + a3 x^3
+# a memoryless cubic behind a matched 50 ohm source: x = EMF/2, out = a1 x + a3 x^3,
+# at EMF and at an EMF 10 dB louder
 proc cases::cubic {folder emf a1 a3} {
     variable pi
-    set x "($emf / 2.0) * (cos(2*$pi*2.40e9*\$t) + cos(2*$pi*2.44e9*\$t))"
-    write_wave $folder "$a1 * $x + $a3 * pow($x, 3)" 0.85
+    foreach name {two_tone_quiet two_tone_loud} scale {1.0 3.16227766} {
+        set x "($emf * $scale / 2.0) * (cos(2*$pi*2.40e9*\$t) + cos(2*$pi*2.44e9*\$t))"
+        write_wave $folder "$a1 * $x + $a3 * pow($x, 3)" 0.85 {} $name
+    }
     write_gain $folder [lrepeat 4 [expr {$a1 / 2.0}]]
 }
 
@@ -50,14 +53,26 @@ proc cases::cubic_iip3 {a1 a3} {
 }
 
 # four tones of given amplitudes at 2.36, 2.40, 2.44 and 2.48 GHz
-proc cases::tones {folder amplitudes gains {base 0.85} {name two_tone}} {
+proc cases::tones {folder amplitudes gains {base 0.85} {name two_tone_quiet} {gain_name two_tone}} {
     variable pi
     set terms {}
     foreach frequency {2.36e9 2.40e9 2.44e9 2.48e9} amplitude $amplitudes phase {0.3 1.1 -0.7 2.0} {
         lappend terms "$amplitude * cos(2*$pi*$frequency*\$t + $phase)"
     }
     write_wave $folder [join $terms " + "] $base {} $name
-    write_gain $folder $gains $name
+    write_gain $folder $gains $gain_name
+}
+
+# both levels: the quiet one as given, the loud one with tones 10 dB up and each product
+# raised by its slope times 10 dB
+proc cases::levels {folder amplitudes gains slopes {quiet_base 0.85} {loud_base 0.85}} {
+    lassign $amplitudes low1 fund1 fund2 high1
+    lassign $slopes slope_low slope_high
+    set loud [list [expr {$low1 * pow(10.0, $slope_low / 2.0)}] [expr {$fund1 * sqrt(10.0)}] \
+        [expr {$fund2 * sqrt(10.0)}] [expr {$high1 * pow(10.0, $slope_high / 2.0)}]]
+    tones $folder $amplitudes $gains $quiet_base two_tone_quiet
+    tones $folder $loud $gains $loud_base two_tone_loud
+    return $loud
 }
 
 # the answer, computed here from the definition
@@ -86,16 +101,16 @@ proc cases::sweep_point {folder index iip3} {
     set tone_dbm [expr {10.0 * log10($emf * $emf / 400.0 / 1e-3)}]
     set im3_dbm [expr {3.0 * $tone_dbm - 2.0 * $iip3}]
     set im3 [expr {$gain * sqrt(400.0 * 1e-3 * pow(10.0, $im3_dbm / 10.0))}]
-    tones $folder [list $im3 $tone $tone $im3] [lrepeat 4 $gain] 0.85 re_sweep_$index
+    tones $folder [list $im3 $tone $tone $im3] [lrepeat 4 $gain] 0.85 re_sweep_$index re_sweep_$index
 }
 
 # a re_sweep folder: points {gm_re iip3 ...}, written to the points file in the order given
 proc cases::sweep {folder points} {
     set handle [open [file join $folder re_sweep_points.dat] w]
-    puts $handle " point scale gm_re"
+    puts $handle " point scale gm_re re_ohm"
     set index 0
     foreach {gm_re iip3} $points {
-        puts $handle [format " %d 1.0 %.6f" $index $gm_re]
+        puts $handle [format " %d 1.0 %.6f 0.475" $index $gm_re]
         sweep_point $folder $index $iip3
         incr index
     }

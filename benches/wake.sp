@@ -7,8 +7,9 @@ vsup vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 vnext vdd_next 0 {vdd}
 
-* op: enabled (the final current); transient: powered down, woken at 1 us, dropped at 3 us for 125 ns
-ven en_drive 0 dc {vdd} pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0 3.125u 0 3.1251u {vdd})
+* op: enabled (the final current); transient: powered down, woken at 1 us, dropped at 3 us for 125 ns,
+* powered down again at 6 us
+ven en_drive 0 dc {vdd} pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0 3.125u 0 3.1251u {vdd} 6u {vdd} 6.0001u 0)
 xenbuf en en_drive vdd_logic 0 sg13g2_buf_1
 xlna rfin rfout en vdd 0 lna
 xload rfout vdd_next 0 mixer_load
@@ -16,13 +17,13 @@ vsrc emf 0 dc 0
 rs emf rfin 50
 
 .control
-save en vdd i(vsup) @q.xlna.xcore.xin.xq1.qnpn13g2[ic] @q.xlna.xcore.xin.xq2.qnpn13g2[ic] @q.xlna.xcore.xin.xq3.qnpn13g2[ic]
+save en vdd i(vsup) @q.xlna.xcore.xin.xq1.qnpn13g2[ic] @q.xlna.xcore.xin.xq2.qnpn13g2[ic] @q.xlna.xcore.xin.xq3.qnpn13g2[ic] @q.xlna.xcore.xin.xq4.qnpn13g2[ic] @q.xlna.xcore.xin.xq5.qnpn13g2[ic] @q.xlna.xcore.xin.xq6.qnpn13g2[ic]
 op
-let i_final = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic]
+let i_final = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic] + @q.xlna.xcore.xin.xq4.qnpn13g2[ic] + @q.xlna.xcore.xin.xq5.qnpn13g2[ic] + @q.xlna.xcore.xin.xq6.qnpn13g2[ic]
 let supply = v(vdd)
 
-tran 1n 5u 0 2n
-let i_in = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic]
+tran 1n 16u 0 2n
+let i_in = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic] + @q.xlna.xcore.xin.xq4.qnpn13g2[ic] + @q.xlna.xcore.xin.xq5.qnpn13g2[ic] + @q.xlna.xcore.xin.xq6.qnpn13g2[ic]
 let error = abs(i_in/op1.i_final - 1)
 let half = op1.supply/2
 
@@ -37,11 +38,15 @@ meas tran settled_gap when error=0.05 fall=last from=3.1u to=5u
 let settle_gap_us = (settled_gap - en_rise_gap)*1e6
 
 * supply, enabled and powered down
+* Power-down current is read 9 us after en falls from the enabled state, once the bias nodes have
+* discharged; the reading 2 us earlier shows that it has settled.
 meas tran i_on avg i(vsup) from=2.5u to=2.99u
-meas tran i_off avg i(vsup) from=0.8u to=0.99u
+meas tran i_off_early avg i(vsup) from=12u to=13u
+meas tran i_off avg i(vsup) from=15u to=16u
 let supply_mw = -i_on*op1.supply*1e3
 let pd_na = -i_off*1e9
+let pd_early_na = -i_off_early*1e9
 let i_in_ma = op1.i_final*1e3
-print i_in_ma settle_us settle_gap_us supply_mw pd_na
+print i_in_ma settle_us settle_gap_us supply_mw pd_early_na pd_na
 .endc
 .end

@@ -2,8 +2,9 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
+PYTHON_EXE ?= python3
 
-.PHONY: all typical check test-measurement signoff pending lock clean build/ptat_core.spice
+.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice
 
 all: typical
 
@@ -13,11 +14,18 @@ typical:
 	$(SIM) noise --corner tt
 	$(SIM) two_tone --corner tt
 
-check: test-measurement build/ptat_core.spice signoff pending
+check: test-measurement test-rules build/ptat_core.spice signoff pending
 
 test-measurement:
 	tclsh tests/test_iip3.tcl
 	tclsh tests/test_re_sweep.tcl
+
+# the layout rule script on its own cases, then on the drawn core
+test-rules:
+	$(PYTHON_EXE) tests/test_rules.py
+
+rules:
+	$(PYTHON_EXE) layout/check_rules.py build/layout/lna_core.gds
 
 # every configuration, whole; a FAIL or ERROR stops make
 signoff:

@@ -1,5 +1,5 @@
 * Collector tank capacitor
 
 .subckt tank c vss
-xct c vss cap_cmim w=25u l=25u
+xct c vss cap_cmim w=24.2u l=24.2u
 .ends tank

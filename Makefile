@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice
+.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings
 
 all: typical
 
@@ -14,17 +14,18 @@ typical:
 	$(SIM) noise --corner tt
 	$(SIM) two_tone --corner tt
 
-check: test-measurement test-rules build/ptat_core.spice signoff pending
+check: test-measurement test-rules rules build/ptat_core.spice signoff pending
 
 test-measurement:
 	tclsh tests/test_iip3.tcl
 	tclsh tests/test_re_sweep.tcl
+	tclsh tests/test_commands.tcl
 
 # the layout rule script on its own cases, then on the drawn core
 test-rules:
 	$(PYTHON_EXE) tests/test_rules.py
 
-rules:
+rules: layout
 	$(PYTHON_EXE) layout/check_rules.py build/layout/lna_core.gds
 
 # every configuration, whole; a FAIL or ERROR stops make
@@ -38,6 +39,15 @@ signoff:
 build/ptat_core.spice: circuits/ptat_core.tcl
 	mkdir -p build
 	tclsh circuits/ptat_core.tcl $@
+
+# the drawn core from the kit's PCells; PYTHON_EXE is a Python with the klayout module
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+
+layout:
+	$(KLAYOUT_RUN) layout/lna_core.py
+
+layout-png: layout
+	$(KLAYOUT_RUN) layout/png.py
 
 pending:
 	@echo "== signoff/pending"

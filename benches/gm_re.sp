@@ -20,14 +20,14 @@ let gm = 0
 let ic = 0
 let ib = 0
 let conductance = 0
-foreach device xq1 xq2 xq3 xq4 xq5 xq6
-  let gm = gm + @q.xlna.xcore.xin.{$device}.qnpn13g2[gm]
-  let ic = ic + @q.xlna.xcore.xin.{$device}.qnpn13g2[ic]
-  let ib = ib + @q.xlna.xcore.xin.{$device}.qnpn13g2[ib]
-  let re_model = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[re]
-  let xre = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[xre]
-  let tnom = @xlna.xcore.xin.{$device}:npn13g2_nx_vbic[tnom] + 273.15
-  let junction = kelvin + v(xlna.xcore.xin.{$device}.t)
+foreach device xin.xq1 xin.xq2 xin.xq3 xin.xq4 xin.xq5 xin.xq6
+  let gm = gm + @q.xlna.xcore.{$device}.qnpn13g2[gm]
+  let ic = ic + @q.xlna.xcore.{$device}.qnpn13g2[ic]
+  let ib = ib + @q.xlna.xcore.{$device}.qnpn13g2[ib]
+  let re_model = @xlna.xcore.{$device}:npn13g2_nx_vbic[re]
+  let xre = @xlna.xcore.{$device}:npn13g2_nx_vbic[xre]
+  let tnom = @xlna.xcore.{$device}:npn13g2_nx_vbic[tnom] + 273.15
+  let junction = kelvin + v(xlna.xcore.{$device}.t)
   let conductance = conductance + 1/(re_model*(junction/tnom)^xre)
 end
 

@@ -11,12 +11,13 @@ vsrc emf 0 dc 0
 rs emf rfin 50
 
 .control
-save vdd @q.xlna.xcore.xin.xq1.qnpn13g2[ic] @q.xlna.xcore.xin.xq2.qnpn13g2[ic] @q.xlna.xcore.xin.xq3.qnpn13g2[ic] @q.xlna.xcore.xin.xq4.qnpn13g2[ic] @q.xlna.xcore.xin.xq5.qnpn13g2[ic] @q.xlna.xcore.xin.xq6.qnpn13g2[ic]
+* I_in is the tank coil's current, because the extracted core's parallel input devices have no names
+save vdd @l.xlna.xlt.lcoil[i] @r.xlna.xlt.rpar[i]
 op
-let i_final = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic] + @q.xlna.xcore.xin.xq4.qnpn13g2[ic] + @q.xlna.xcore.xin.xq5.qnpn13g2[ic] + @q.xlna.xcore.xin.xq6.qnpn13g2[ic]
+let i_final = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
 
 tran 5n 14u 0 10n
-let i_in = @q.xlna.xcore.xin.xq1.qnpn13g2[ic] + @q.xlna.xcore.xin.xq2.qnpn13g2[ic] + @q.xlna.xcore.xin.xq3.qnpn13g2[ic] + @q.xlna.xcore.xin.xq4.qnpn13g2[ic] + @q.xlna.xcore.xin.xq5.qnpn13g2[ic] + @q.xlna.xcore.xin.xq6.qnpn13g2[ic]
+let i_in = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
 let error = abs(i_in/op1.i_final - 1)
 meas tran settled when error=0.05 fall=last from=1u to=14u
 meas tran error_end find error at=14u

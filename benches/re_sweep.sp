@@ -2,6 +2,11 @@ suture-lna re_sweep: two-tone IIP3 over a schematic sweep of R_E, R_REF scaled a
 .include ../circuits/lna.spice
 .include ../circuits/mixer_load.spice
 
+* the core's schematic, whose R_E and R_REF units the sweep alters by name
+.include ../circuits/lna_core.spice
+.include ../circuits/cb_input.spice
+.include ../circuits/ptat_core.spice
+
 vsup vdd 0 {vdd}
 ven en_drive 0 {vdd}
 xenbuf en en_drive vdd 0 sg13g2_buf_1
@@ -17,7 +22,7 @@ rs emf rfin 50
 .control
 set wr_singlescale
 set wr_vecnames
-save rfout emf xlna.b xlna.e
+save rfout emf xlna.b xlna.e xlna.xcore.xin.xq1.t xlna.xcore.xin.xq2.t xlna.xcore.xin.xq3.t xlna.xcore.xin.xq4.t xlna.xcore.xin.xq5.t xlna.xcore.xin.xq6.t
 * rsil unit at tt, 27 C: R = slope x l + ends, from the unit at 7 and 14 um (28.76 and 53.02 ohm)
 let slope = 3.4655e6
 let ends = 4.5002

@@ -26,10 +26,4 @@ xce3 ch vss cap_cmim w=68u l=68u
 xce4 ch vss cap_cmim w=68u l=68u
 xce5 ch vss cap_cmim w=68u l=68u
 
-* wire loads
-xwe e vss cparasitic c=20f
-xwb b vss cparasitic c=10f
-xwc c vss cparasitic c=15f
-xwch ch vss cparasitic c=10f
-
 .ends cb_input

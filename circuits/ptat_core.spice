@@ -7,7 +7,7 @@ xpa na pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u p
 xpb nb pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
 xpref vref pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
 
-* Qa, 10 x Nx 1
+* Qa, 12 x Nx 1
 xqa0 na na vss vss npn13G2 Nx=1
 xqa1 na na vss vss npn13G2 Nx=1
 xqa2 na na vss vss npn13G2 Nx=1
@@ -18,8 +18,10 @@ xqa6 na na vss vss npn13G2 Nx=1
 xqa7 na na vss vss npn13G2 Nx=1
 xqa8 na na vss vss npn13G2 Nx=1
 xqa9 na na vss vss npn13G2 Nx=1
+xqa10 na na vss vss npn13G2 Nx=1
+xqa11 na na vss vss npn13G2 Nx=1
 
-* Qb, 20 x Nx 10, N = 20
+* Qb, 24 x Nx 10
 xqb0 nq nq vss vss npn13G2 Nx=10
 xqb1 nq nq vss vss npn13G2 Nx=10
 xqb2 nq nq vss vss npn13G2 Nx=10
@@ -40,6 +42,10 @@ xqb16 nq nq vss vss npn13G2 Nx=10
 xqb17 nq nq vss vss npn13G2 Nx=10
 xqb18 nq nq vss vss npn13G2 Nx=10
 xqb19 nq nq vss vss npn13G2 Nx=10
+xqb20 nq nq vss vss npn13G2 Nx=10
+xqb21 nq nq vss vss npn13G2 Nx=10
+xqb22 nq nq vss vss npn13G2 Nx=10
+xqb23 nq nq vss vss npn13G2 Nx=10
 
 * R_PTAT, 57 units, about 48 uA
 xrp0 nb rp1 vss rsil w=2u l=7u
@@ -137,13 +143,5 @@ xofftail tailbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 * devices leak several hundred nA at ff, 85 C.
 xoffna na pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xoffnb nb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-
-* wire loads
-xwnb nb vss cparasitic c=5f
-xwnq nq vss cparasitic c=5f
-xwea ea vss cparasitic c=5f
-xwpgate pgate vss cparasitic c=5f
-xwvref vref vss cparasitic c=5f
-xwtail tail vss cparasitic c=5f
 
 .ends ptat_core

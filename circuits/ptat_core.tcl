@@ -5,6 +5,10 @@
 # R_PTAT count sets gm R_E: it is ln N x (R_REF / R_PTAT) x (1 + re / (R_E + R_DC))
 set ptat_units 57
 set ref_units 6
+
+# Qa and Qb as N = 20: twelve single-emitter units against 24 of Nx 10
+set qa_units 12
+set qb_units 24
 set unit "rsil w=2u l=7u"
 set pmos_unit "sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u"
 
@@ -23,13 +27,13 @@ emit "xpa na pgate vdd vdd $pmos_unit"
 emit "xpb nb pgate vdd vdd $pmos_unit"
 emit "xpref vref pgate vdd vdd $pmos_unit"
 emit ""
-emit "* Qa, 10 x Nx 1"
-for {set index 0} {$index < 10} {incr index} {
+emit "* Qa, $qa_units x Nx 1"
+for {set index 0} {$index < $qa_units} {incr index} {
     emit "xqa$index na na vss vss npn13G2 Nx=1"
 }
 emit ""
-emit "* Qb, 20 x Nx 10, N = 20"
-for {set index 0} {$index < 20} {incr index} {
+emit "* Qb, $qb_units x Nx 10"
+for {set index 0} {$index < $qb_units} {incr index} {
     emit "xqb$index nq nq vss vss npn13G2 Nx=10"
 }
 emit ""
@@ -83,15 +87,6 @@ xofftail tailbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 * devices leak several hundred nA at ff, 85 C.
 xoffna na pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xoffnb nb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-}
-{
-* wire loads
-xwnb nb vss cparasitic c=5f
-xwnq nq vss cparasitic c=5f
-xwea ea vss cparasitic c=5f
-xwpgate pgate vss cparasitic c=5f
-xwvref vref vss cparasitic c=5f
-xwtail tail vss cparasitic c=5f
 }
 } {
     foreach line [split [string trimright $block] "\n"] {

@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# Tests of the command testbenches' netlist reading and deck handling (benches/netlist.tcl, command.tcl).
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] benches netlist.tcl]
+source [file join [file dirname $here] benches command.tcl]
+source [file join $here cases netlist_cases.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] command-test-[pid]]
+source [file join $here harness.tcl]
+file mkdir $scratch
+
+proc found {path} {
+    return [netlist::find [netlist::load $path] lna_core npn13g2 {c b e}]
+}
+
+# input devices in the schematic and in an extraction
+set path [file join $scratch schematic.spice]
+netlist_cases::schematic $path
+set got [found $path]
+check "schematic: the three input devices under xin, none of the PTAT core" {$got eq {xin.xq1 xin.xq2 xin.xq3}} "got '$got'"
+set path [file join $scratch extracted.spice]
+netlist_cases::extracted $path
+set got [found $path]
+check "extraction: the two renumbered input devices, not the dummy" {$got eq {x266 x267}} "got '$got'"
+
+# the ports are matched in order: collector, base, emitter
+netlist_cases::write $path ".subckt lna_core e b c\nx1 e b c vss npn13g2 nx=10\nx2 c b e vss npn13g2 nx=10\n.ends"
+set got [found $path]
+check "a device with collector and emitter swapped is left out" {$got eq {x2}} "got '$got'"
+
+# inputs that must fail
+foreach {label text} {
+    "no lna_core"            ".subckt other c b e\nx1 c b e vss npn13g2 nx=10\n.ends"
+    "no input device"        ".subckt lna_core c b e\nx1 c e b vss npn13g2 nx=10\n.ends"
+    "no port e"              ".subckt lna_core c b\nx1 c b b vss npn13g2 nx=10\n.ends"
+    "wrong node count"       ".subckt lna_core c b e\nxin c b cb_input\n.ends\n.subckt cb_input c b e\nx1 c b e vss npn13g2 nx=10\n.ends"
+} {
+    netlist_cases::write $path $text
+    check "$label fails" {[catch {found $path} message] && $message ne ""} "no error"
+}
+check "a missing netlist fails" {[catch {found [file join $scratch none.spice]} message] && [string match *cannot* $message]} "no error"
+
+# a deck keeps its own includes with whole paths, drops the cells that the netlist has, and takes the replacement
+file mkdir [file join $scratch benches] [file join $scratch circuits]
+netlist_cases::write [file join $scratch circuits top.spice] ".subckt top a b\n.ends"
+netlist_cases::write [file join $scratch circuits load.spice] ".subckt load a\n.ends"
+netlist_cases::write [file join $scratch benches bench.sp] "title line\n.include ../circuits/top.spice\n.include ../circuits/load.spice\nforeach device xq1\n.end"
+netlist_cases::write [file join $scratch cells.spice] ".subckt load a\n.ends"
+set deck [file join $scratch deck.sp]
+command::write_deck $deck [file join $scratch benches bench.sp] /h/header.spice [file join $scratch cells.spice] {{^foreach device } {foreach device x266 x267}}
+set text [exec cat $deck]
+check "deck starts with its title, header and netlist" {[string match "title line\n.include \"/h/header.spice\"\n.include *cells.spice\"\n*" $text]} $text
+check "deck keeps top.spice with its whole path" {[string first ".include \"[file join $scratch circuits top.spice]\"" $text] >= 0} $text
+check "deck drops load.spice, whose cell the netlist has" {[string first load.spice $text] < 0} $text
+check "deck takes the device list" {[string first "foreach device x266 x267" $text] >= 0 && [string first "foreach device xq1" $text] < 0} $text
+
+# logs: errors, failed measures and a log with no analysis fail; a clean one passes
+set clean "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ngm_re = 3.3e-01\n"
+check "a clean log passes" {![catch {command::check_log $clean log}]} ""
+foreach {label text} [list \
+    "an error line"        "$clean\nError: no such device or model name q.x1" \
+    "a step failure"       "$clean\ndoAnalyses: TRAN:  Timestep too small; time = 1e-14" \
+    "a failed measure"     "$clean\nmeas tran settled when error=0.05 fall=last failed!" \
+    "no analysis"          "gm_re = 3.3e-01\n" \
+] {
+    check "$label fails" {[catch {command::check_log $text log}]} ""
+}
+set figures [command::figures "x\ngm_re = 3.3e-01\ni_in_ma = 0.56\nError = 2\n"]
+check "figures are the name = number lines" {[llength $figures] == 3 && [lindex $figures 0] eq "gm_re = 3.3e-01"} "got '$figures'"
+
+finish

@@ -347,16 +347,17 @@ RES_COLUMNS = 13
 def resistor_array(x0, y0):
     """R_PTAT, R_REF and R_E as equal rsil units in one array, dummies at the ends of every row.
 
-    R_E sits in the middle column of rows 1 and 3, R_REF in columns 3 and 9 of the even rows, R_PTAT everywhere else,
-    snaking through the rows as one chain. Returns the risers, the array's top and its right edge."""
+    R_E sits in the middle column of rows 1 and 3, R_REF in columns 3 and 9 of the even rows (down one, back up
+    the other), R_PTAT everywhere else, snaking through the rows as one chain. Returns the risers, the array's top and its right edge."""
     total = PTAT_UNITS + REF_UNITS + RE_UNITS
     rows = max(5, math.ceil(total / RES_COLUMNS))
     even_rows = list(range(0, rows, 2))
     ref_columns = (3, RES_COLUMNS - 4)
-    assert REF_UNITS % 2 == 0 and REF_UNITS // 2 <= len(even_rows), "R_REF takes two columns of the even rows"
+    down, up = (REF_UNITS + 1) // 2, REF_UNITS // 2
+    assert down <= len(even_rows), "R_REF takes two columns of the even rows"
     kinds = {}
-    ref_order = [(row, ref_columns[0]) for row in even_rows[:REF_UNITS // 2]]
-    ref_order += [(row, ref_columns[1]) for row in reversed(even_rows[:REF_UNITS // 2])]
+    ref_order = [(row, ref_columns[0]) for row in even_rows[:down]]
+    ref_order += [(row, ref_columns[1]) for row in reversed(even_rows[:up])]
     for spot in ref_order:
         kinds[spot] = "ref"
     re_spots = [(1, RES_COLUMNS // 2), (3, RES_COLUMNS // 2)][:RE_UNITS]

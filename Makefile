@@ -49,6 +49,13 @@ layout:
 layout-png: layout
 	$(KLAYOUT_RUN) layout/png.py
 
+# each block's shortest testbench at the crossings of the supply, temperature and process ranges,
+# outside CI; the figures land in build/crossings/spec/values.csv
+CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rsil_low_hbt_fast,tt_rsil_high_hbt_slow
+
+crossings: layout
+	signoff sim crossings/lna_crossings.toml gm_re loops wake ac two_tone --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -468,8 +468,14 @@ def resistor_array(x0, y0):
             stack(x, y0 - 2.0, 0, 2)
 
     # R_E: tops to ch on the right-hand line, bottoms to vss on the left-hand line, both rising past the array
-    tops = [pad_via(*spot, "top", right, 2) for spot in re_spots]
-    bottoms = [pad_via(*spot, "bottom", left, 2) for spot in re_spots]
+    # Two vias at each pad, because a unit carries up to 0.33 mA (slow corner) against 0.4 mA a via.
+    for spot in re_spots:
+        pad_via(*spot, "top", right + 0.21, 2)
+        pad_via(*spot, "bottom", left - 0.21, 2)
+    tops = [pad_via(*spot, "top", right - 0.21, 2) for spot in re_spots]
+    bottoms = [pad_via(*spot, "bottom", left + 0.21, 2) for spot in re_spots]
+    tops = [(x + 0.21, y) for x, y in tops]
+    bottoms = [(x - 0.21, y) for x, y in bottoms]
     vline(METAL3, tops[0][0], tops[0][1] - 0.15, top_y, 0.7)
     vline(METAL3, bottoms[0][0], bottoms[0][1] - 0.15, top_y, 0.7)
     risers += [("ch", tops[0][0], top_y), ("vss", bottoms[0][0], top_y)]

@@ -37,12 +37,19 @@ xld1 load load vss vss sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u p
 xld2 stage load vss vss sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u
 
 * output stage
-xpull b pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-* sits at the load's VGS at 46 uA
-xout b stage vss vss sg13_lv_nmos w=54u l=2u ng=6 as=15.66p ad=15.66p ps=111.5u pd=111.5u
-* 15 kohm, zero near 3 MHz for the fast mode
+* The pull-up mirrors a third-size copy of the output device whose gate sits on the load node,
+* so the stage balances at the load's VGS at every corner. Both are cascoded from the tail to
+* take the DIBL of the L = 2 um devices out of the match. The copy is drawn 0.2% wide, which
+* centres what is left (base current, PMOS mirror) between the slow and fast corners.
+xrepout repdrain load vss vss sg13_lv_nmos w=54.1u l=2u ng=6 as=15.69p ad=15.69p ps=111.7u pd=111.7u
+xrepcas pbias tail repdrain vss sg13_lv_nmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
+xpull b pbias vdd vdd sg13_lv_pmos w=240u l=4u ng=24 as=69.6p ad=69.6p ps=493.9u pd=493.9u
+xout outdrain stage vss vss sg13_lv_nmos w=162u l=2u ng=18 as=46.98p ad=46.98p ps=334.4u pd=334.4u
+xoutcas b tail outdrain vss sg13_lv_nmos w=120u l=0.5u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
+* 15 kohm, zero near 1.7 MHz for the fast mode
 xrz stage zero vss rhigh w=0.5u l=5u
-xcc b zero cap_cmim w=48u l=48u
+xcc b zero cap_cmim w=64u l=64u
 
 * C_B
 xcb1 b vss cap_cmim w=75u l=75u
@@ -52,31 +59,34 @@ xcb4 b vss cap_cmim w=75u l=75u
 xcb5 b vss cap_cmim w=75u l=75u
 
 * precharge
-* The replica is two instances, so their area draws average.
-xpre1 feed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-xpre2 feed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-xpre3 feed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-xpre4 feed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-xpre5 feed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-xpre6 feed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-* 7 x 46 uA, base within 2 mV by 0.35 us
-xpre7 feed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-xsfeed replica preb feed vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.2u pd=21.2u
-* 23 uA per Nx, as in Q_in plus V_REF
-xqrep1 replica replica vss vss npn13G2 Nx=7
-xqrep2 replica replica vss vss npn13G2 Nx=7
+* The feed copies are switched at their gates. Opening their drains instead stepped pgate by
+* 30 mV and the PTAT current by 30% at the handover. They are short, so the switched gate node
+* is small enough to follow pgate through a switch that stays weak at low pgate.
+xgatep pregate preb pgate vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.6u pd=12.6u
+* weak, so its overlap with the gate switch draws little from pgate
+xgateoff pregate pre vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xpre1 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpre2 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpre3 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpre4 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpre5 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpre6 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpre7 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+* 13 uA per Nx, the input device's density with V_REF on top
+xqrep1 replica replica vss vss npn13G2 Nx=5
+xqrep2 replica replica vss vss npn13G2 Nx=5
+xqrep3 replica replica vss vss npn13G2 Nx=5
+xqrep4 replica replica vss vss npn13G2 Nx=5
+xqrep5 replica replica vss vss npn13G2 Nx=5
 xsbasep b preb replica vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u
 * NMOS half carries the ramp below 0.5 V
 xsbasen b pre replica vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=41.2u pd=41.2u
 
 * stage hold during precharge
-* The Miller node is held too, otherwise its charge from the base ramp kicks the stage at release.
-xhold hfeed pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-xshfeed hdiode preb hfeed vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-* output device's VGS at a 0.75 V drain
-xhdiode hdiode hdiode vss vss sg13_lv_nmos w=76u l=2u ng=8 as=22p ad=22p ps=157u pd=157u
-xshold stage pre hdiode vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xshzero zero pre hdiode vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* Both inputs sit at vref, so the balanced stage is exactly the load node. The Miller node is
+* held too, or its charge from the base ramp kicks the stage at release.
+xshold stage pre load vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xshzero zero pre load vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * precharge inverter
 xinvp preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -85,6 +95,7 @@ xinvn preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 * power-down clamps
 xclb b pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xcls stage pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xclpbias pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * wire loads
 xwb b vss cparasitic c=20f

@@ -80,7 +80,7 @@ xsink1 sinkdrain1 timerbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58
 xsink2 sinkdrain2 timerbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xgate1 ramp1 arm sinkdrain1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xgate2 ramp2 arm sinkdrain2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xc1 vdd ramp1 cap_cmim w=42u l=42u $ end of pre
+xc1 vdd ramp1 cap_cmim w=50u l=50u $ end of pre
 xc2 vdd ramp2 cap_cmim w=66u l=66u $ end of fast
 xreset1 ramp1 arm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xreset2 ramp2 arm vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

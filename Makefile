@@ -54,7 +54,7 @@ layout-png: layout
 CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rsil_low_hbt_fast,tt_rsil_high_hbt_slow
 
 crossings: layout
-	signoff sim crossings/lna_crossings.toml gm_re loops wake ac two_tone --corner $(CROSSINGS) --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim crossings/lna_crossings.toml gm_re loops wake ac two_tone --corner $(CROSSINGS) -j $(shell nproc) --out build/crossings 2>&1 | tee build/crossings.log
 
 pending:
 	@echo "== signoff/pending"

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
 plan, and twice: once for ordinary operation, limits, mode changes and budgets, and once more for cases
 that cross blocks. Both rounds worked by hand and from the kit's model files. Each finding below names
 the testbench or run that covers it in this project. A finding marked *open* is listed in
-``signoff/pending``.
+``signoff/pending``. Rows 16 to 27 come from the review of the first cut, whose figures were measured on
+it, and from drawing the core.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,82 @@ the testbench or run that covers it in this project. A finding marked *open* is 
      - The model's baseband impedance is to be fitted across the spacing range, with its lowest valid
        spacing stated.
      - the model, *open* (not built yet)
+   * - 16
+     - gm R_E missed its window at slow (0.345 to 0.389) and fast (0.289 to 0.319). The base buffer's
+       output device did not track its NMOS loads, so its offset was +0.40 mV at slow and -0.77 mV at fast
+       (+5% and -8%), and the input devices' own re added 6% at tt, 12% at slow and 3% at fast on top of the
+       loop's ratio. The PTAT amplifier's offset adds 0.29 mV at tt and 0.69 mV at slow.
+     - serious
+     - Six input devices halve re's share. The buffer's pull-up is biased from a cascoded replica of its
+       output device, so the stage balances at the load's VGS, and its offset is within 0.05 mV at tt, slow
+       and fast. The PTAT amplifier's offset is left: it moves gm R_E by under 0.8% between corners, and a
+       pair of four times the area made slow worse (1.02 mV) because its drain has only 0.25 V there.
+     - ``gm_re`` with 30 samples at tt, slow and fast on the extracted core; ``make crossings``
+   * - 17
+     - The gm_re and re_sweep testbenches added re from a typed formula without the kit's corner factor.
+     - minor
+     - re is taken from each input device's model card at the run's corner and at its junction
+       temperature, and printed as ``re_ohm``.
+     - ``gm_re``, ``re_sweep``
+   * - 18
+     - The two-tone IIP3 fell at low tone levels (IM3 growing about 2.2 dB/dB at tt and slow).
+     - serious
+     - The 5 ps step cap let the step control follow the 40 MHz beat, which left a floor 75 to 80 dB under
+       the tones. The step is now held at 2 ps, and the testbench measures -40 and -30 dBm per tone, prints
+       both IIP3 figures and the IM3 slope, and judges the worse.
+     - ``two_tone`` at every corner; the slope cases of ``tests/test_iip3.tcl``
+   * - 19
+     - The handover from precharge to the fast mode kicked I_in by +49% and -38% at fast, so the wake took
+       0.90 us there and 1.04 us at ss, 1.08 V, 85 C.
+     - serious
+     - The precharge feed is switched at its gates, the replica sits at the input devices' current density,
+       the output stage is held at the load node, and the precharge ends after the PTAT current has settled.
+       The steps are now 2% to 4% of I_in into the fast mode and under 0.5% into the slow mode.
+     - ``wake``, ``wake_mismatch`` and ``wake_gap`` at every corner; ``make crossings``
+   * - 20
+     - mu was 1.007 to 1.009, at the top of the band, where the tank capacitor leaves the magnitude of S22 at 0.99.
+     - minor
+     - About 1.2 ohm of rsil in series with the tank capacitor damps the output above the band.
+     - ``ac`` (``mu_min``) at every corner on the extracted core
+   * - 21
+     - IIP3 at gm R_E = 1 sat 1.4 dB above the exponential law, 0.09 dB inside its bound.
+     - minor
+     - No change: an ideal stage follows the law, and the excess comes from the choke's reactance at the
+       carrier and the second harmonic. The note on the exponential-law point gives the runs.
+     - ``re_sweep`` (``exponential_law``)
+   * - 22
+     - The R_E units were reported over the rsil current density.
+     - minor
+     - The warning comes from unconverged iterations. The kit limits rsil by its contacts (0.3 mA each),
+       and a 2 um unit's contact bar holds six contacts' width against 0.33 mA at slow. Each R_E pad now
+       has two vias of each level.
+     - the note on rsil current density; DRC and LVS of ``lna_core``
+   * - 23
+     - The wake testbench read power-down current 0.8 us after powering down, with discharge currents.
+     - minor
+     - It is read 9 us after en falls from the enabled state, with a reading 3 us earlier to show it has
+       settled.
+     - ``wake`` (``pd_na``, ``pd_early_na``)
+   * - 24
+     - On the extracted core, the ten single-emitter Qa units came back as one Nx=10 device, so the
+       delta-VBE mismatch was that of one instance and gm R_E spread to 0.304 to 0.367 at tt.
+     - serious
+     - Qa is twelve units and Qb 24, which no Nx of the design can absorb, in six rows of the array.
+     - ``gm_re`` with 30 samples on the extracted core
+   * - 25
+     - The crossings of the ranges were not run.
+     - serious
+     - Each block's shortest testbench runs at the six crossings with ``make crossings``, outside CI;
+       doc/crossings.md holds the table.
+     - ``make crossings``
+   * - 26
+     - Nothing showed that the gm_re, s11 and wake rows catch a designer's slip.
+     - serious
+     - Three planted faults: R_E as one unit, R_REF one unit short, and the start-up kick device's gate
+       on its own drain. The first two change the schematic, and the layout script follows.
+     - the faults check of ``signoff/lna.toml``
+   * - 27
+     - Nothing showed that LVS of the drawn core catches an open device.
+     - serious
+     - A planted layout fault leaves one Qb emitter unconnected.
+     - the faults check of ``signoff/lna_core.toml``

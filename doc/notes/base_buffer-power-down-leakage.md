@@ -16,7 +16,7 @@ We tried three changes in copies of the buffer, each checked with the wake testb
 | the same, and a PMOS switch in the precharge feed opened in power-down | 461 |
 | the same, and both cascodes at L = 2 um (four times W) | about 480, the stack's leakage rose to 365 nA |
 
-None reaches the 100 nA of the stretch row, and the core and startup block alone draw 118 nA. The
-helper runs that built this stage found that footer and header switches in the output stage made the
-operating point fail in 1% to 3% of the gm_re mismatch samples. We kept the stage as it converged in
-every run, and the stretch row stands unmet at 554 nA.
+None reaches the 100 nA of the stretch row, and the core and startup block alone draw 118 nA. Earlier
+copies of the stage with footer or header switches (0.2 to 0.35 uA in all) made the operating point fail
+in 1% to 3% of the gm_re mismatch samples. We kept the stage as designed, which converged in every run,
+and the stretch row stands unmet at 554 nA.

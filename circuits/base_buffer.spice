@@ -47,8 +47,8 @@ xpdiode pbias pbias vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=23.2p ad=23.2p ps=16
 xpull b pbias vdd vdd sg13_lv_pmos w=240u l=4u ng=24 as=69.6p ad=69.6p ps=493.9u pd=493.9u
 xout outdrain stage vss vss sg13_lv_nmos w=162u l=2u ng=18 as=46.98p ad=46.98p ps=334.4u pd=334.4u
 xoutcas b tail outdrain vss sg13_lv_nmos w=120u l=0.5u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
-* 15 kohm, zero near 1.7 MHz for the fast mode
-xrz stage zero vss rhigh w=0.5u l=5u
+* zero for the fast mode; at l = 5 um the fast loop crossed 6 MHz with 16 deg of margin at ff, 1.32 V, -20 C
+xrz stage zero vss rhigh w=0.5u l=3.3u
 xcc b zero cap_cmim w=64u l=64u
 
 * C_B

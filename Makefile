@@ -41,9 +41,12 @@ build/ptat_core.spice: circuits/ptat_core.tcl
 	tclsh circuits/ptat_core.tcl $@
 
 # the drawn core from the kit's PCells; PYTHON_EXE is a Python with the klayout module
-KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+# The kit's PCell library writes fixed-name modules into the temporary folder, so each build gets its
+# own: two fault copies building at once removed each other's files.
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE)
 
 layout:
+	mkdir -p build/tmp
 	$(KLAYOUT_RUN) layout/lna_core.py
 
 layout-png: layout

@@ -15,14 +15,14 @@ temperature.
 ```
                    vdd                                        vdd
                     |                                          |
-                  L_T (off-core, Q 10)                   ptat_core: Qa 10 x Nx 1, Qb 20 x Nx 10,
-                    |    tank cap                        R_PTAT 57 rsil units, R_REF 6 units,
-  rfout <-----------+----||---- vss                      PMOS mirrors, error amplifier
+                  L_T (off-core, Q 10)                   ptat_core: Qa 12 x Nx 1, Qb 24 x Nx 10,
+                    |    tank cap + 1.2 ohm              R_PTAT 57 rsil units, R_REF 6 units,
+  rfout <-----------+----||--/\/\-- vss                  PMOS mirrors, error amplifier
   (mixer_load)      |                                          | vref (about 8.5 mV)
-                  Q_in, 3 x npn13G2 Nx 10                      v
-                    |   base <------------------------ base_buffer: sense low-pass, OTA,
-  rfin --| C_C |----+ emitter ---- sense ------------>  C_B 42 pF, replica precharge,
-                    |                                  slow (77 kHz) and fast (2.3 MHz) modes
+                  Q_in, 6 x npn13G2 Nx 10                      v
+                    |   base <------------------------ base_buffer: sense low-pass, OTA with a
+  rfin --| C_C |----+ emitter ---- sense ------------>  replica-biased output, C_B 42 pF, replica
+                    |                                  precharge, slow (78 kHz) and fast modes
                   L_CH (off-core, 13 nH, Q 10)                 ^ pre, fast, pd
                     |                                          |
                   R_E (2 rsil units) || C_E 35 pF        startup: enable inverters, PTAT kick,
@@ -30,66 +30,63 @@ temperature.
                    vss
 ```
 
+The drawn core, lna_core, holds the input devices, C_C, R_E, C_E and the PTAT core with its error
+amplifier. The base buffer, the startup block and the tank capacitor are simulated from their schematics
+with estimated wire loads, and the two coils and the mixer load are models of parts outside the IP.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` on the sources of the commit that wrote this
-table, simulated from the schematics with estimated wire loads (no block is drawn yet, so nothing is
-extracted). Per-corner values are in `build/signoff/lna/spec/values.csv` after a run. The corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rsil and cap_cmim at their low and high ends, HBT slow) and fast
-(ff, 1.32 V, 85 C, the opposite passives, HBT fast).
+RESULTS_TABLE
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| S11, worst 2.35 to 2.50 GHz | -10 dB or less | -27.1 dB | -14.9 dB | -18.0 dB | met |
-| gain into the mixer load, least 2.40 to 2.48 GHz | 10 dB or more | 21.2 dB | 20.1 dB | 14.9 dB | met |
-| NF at 2.44 GHz (.noise) | 5 dB or less | 3.09 dB | 2.33 dB | 4.23 dB | met |
-| IIP3, worse IM3 product | -3 dBm or more | +4.82 dBm | +1.35 dBm | -0.07 dBm | met |
-| gm R_E, 30 mismatch samples | 0.30 to 0.37 | 0.319 to 0.355 | 0.345 to 0.389 | 0.289 to 0.319 | met at tt, open at slow and fast |
-| wake, en to I_in within 5% | 1 us or less | 0.81 us | 0.78 us | 0.90 us | met |
-| supply power at tt | 1.6 mW or less | 1.17 mW | | | met |
-| whole circuit from power-down, gain of a 2.44 GHz tone | 10 dB or more | 21.4 dB | 20.8 dB | 16.8 dB | met |
-| IIP3 peak of an R_E sweep, gm R_E | 0.27 to 0.40 | 0.376 | | | met |
-| IIP3 at gm R_E = 1 | -8.7 to -4.7 dBm | -4.79 dBm | | | met, 0.09 dB inside |
-| PTAT loop phase margin | 45 deg or more | 82.9 deg | 86.5 deg | 81.9 deg | met |
-| base-buffer loop phase margin, worse mode | 45 deg or more | 55.9 deg | 57.8 deg | 55.8 deg | met |
-| Edwards-Sinsky mu, 0.1 to 20 GHz | 1 or more | 1.008 | 1.007 | 1.009 | met |
-| start-up after a 10 us supply ramp, 10 samples | 1 us or less | 0 us | 0 to 0.05 us | 0 us | met |
-| wake with 10 mismatch samples (own row) | 1 us or less | 0.80 to 0.83 us | 0.77 to 0.81 us | 0.90 to 0.92 us | met |
-| wake after en low for 125 ns (own row) | 1 us or less | 0.82 us | 0.80 us | 0.91 us | met |
-| model against transistors | 3 dB or less | | | | open, no model yet |
-| wake sequencer bench, reset, slack, routing | | | | | open, no logic yet |
-| IIP3, stretch | +1 dBm or more | +4.82 dBm | +1.35 dBm | -0.07 dBm | missed at fast |
-| power-down current at fast, stretch | 100 nA or less | | | 157 nA | missed |
+## Layout
 
-Other figures of the same run at tt: I_in is 0.562 mA; gm R_E over the 30 samples has a mean of 0.337 and a
-standard deviation of 0.0093; the base moves by -0.026 mV across the 25 ns two-tone window (the measurement
-fails a run over 0.05 mV); the base buffer's loop crosses over at 77 kHz in slow mode and 2.30 MHz in fast mode;
-the PTAT loop crosses over at 1.13 MHz.
+![lna_core layout](doc/lna_core_layout.png)
 
-A ramp or mismatch row that is not met, and every part not yet built, is listed in `signoff/pending`, which CI
-prints. The drawn core, the Verilog-A model, the wake sequencer and the planted faults are among them.
+`make layout` runs `layout/lna_core.py`, which places the kit's PCells one at a time and joins them with
+straight wires into build/layout/lna_core.gds (453 by 146 um). The six input devices sit in two rows under
+C_C, with the emitter taken straight up to C_C's top plate. Qa and Qb share one common-centroid array of
+six rows, each Qb Qa Qb Qb Qa Qb, with a row of dummies above and below and a dummy at each end. R_E, R_REF
+and R_PTAT are rsil units of one size (w = 2 um, l = 7 um) in one array, R_E in its middle column and R_REF
+in two columns of its even rows, with dummies at the row ends. The error amplifier's pair is drawn ABBA.
+Substrate ties run under every block, and every port is labelled on metal in the top cell. The script reads
+its unit counts and device sizes from the schematics, so a change to a count there reaches the layout.
+The PNG is written by `make layout-png` (layout/png.py).
+
+signoff checks the layout with the kit's DRC deck and by LVS, extracts it and simulates the extracted core
+in both configurations. `make rules` measures two of the kit's rules on the same GDS with
+`layout/check_rules.py`: the distance from every part of an N+ area outside an NWell to a substrate tie
+(LU.b, 20 um) and the space beside wide lines on Metal1 to Metal5 and TopMetal2. On the drawn core the
+farthest N+ lies 11.2 um from a tie, and no wide-line space is short (make rules, same commit).
 
 ## Use
 
-    make          # the ac, noise and two-tone testbenches at tt, printing S11, gain, NF and IIP3
-    make check    # the measurement tests, then signoff run on every configuration, then signoff/pending
+    make               # the ac, noise and two-tone testbenches at tt, printing S11, gain, NF and IIP3
+    make layout        # the drawn core, build/layout/lna_core.gds
+    make check         # the measurement and rule-check tests, the layout and its rule check, then
+                       # signoff run on every configuration, then signoff/pending
+    make crossings     # each block's shortest testbench at the crossings (outside CI, doc/crossings.md)
+    make layout-png    # doc/lna_core_layout.png
 
 `make check` is the test command, and `.ci/run` calls it on a clean clone after installing what it needs.
 
 The project needs these tools, found on the machine image: ngspice 45 with the kit's OSDI models, the IHP
-SG13G2 kit under `$PDK_ROOT`, tclsh, and `signoff`, the project's sign-off command. The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed
-stands in `signoff/pending`. In the run that made the table, the spec check took 253 s on 8 cores.
+SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (`$PYTHON_EXE`, or `klayout` from PyPI, which
+`.ci/run` installs when the module is missing), Magic and Netgen, tclsh, and `signoff`, the project's
+sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block: cb_input, ptat_core (typed out by `ptat_core.tcl`), lna_core, base_buffer, startup, tank, coils, mixer_load, and the top level lna |
-| `benches/` | plain ngspice testbenches, one a figure group; `two_tone.tcl` is the IIP3 and base-drift measurement, `iip3.tcl` and `re_sweep.tcl` its front ends |
-| `signoff/` | `lna.limits.toml` (the locked rows and corners), `lna.toml` (cells, benches and the project's own rows), `pending` |
-| `tests/` | tests of the measurement; `tests/cases/` holds the synthetic two-tone cases they write |
+| `layout/` | `lna_core.py` (the drawn core), `png.py` (its picture), `check_rules.py` (LU.b and wide-line spacing) |
+| `benches/` | plain ngspice testbenches, one a figure group; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl` |
+| `signoff/` | `lna.limits.toml` and `lna_core.limits.toml` (the locked rows and corners), `lna.toml` (the whole LNA), `lna_core.toml` (the drawn core alone), `pending` |
+| `crossings/` | the crossing corners, a configuration for `make crossings` only |
+| `tests/` | tests of the measurements, the command helpers and the rule check; `tests/cases/` holds the cases they write, `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the design review's findings, their fixes and the runs that cover them |
+| `doc/crossings.md` | the crossings and their figures |
 | `doc/notes/` | one short note for each design failure met, with its cause and fix |
 
 ## Design notes
@@ -101,12 +98,29 @@ the block was designed, and not kept in the project) read 15.0 + j1.0 ohm there 
 
 The base buffer's loop is slow on purpose. The junction sees the loop's response divided by the emitter
 follower's gain, so a loop of a few MHz would reshape R_E at 40 MHz and let the bias drift inside the two-tone
-window. In the run of the table above it crosses over at 77 kHz in steady state (loops testbench, tt). On wake the startup block first precharges the base from
-a diode-connected replica npn fed by seven PTAT units, then runs the loop in a fast mode that trims the
-replica's mismatch, then hands over to the slow mode. The timer waits until vdd exceeds 1.3 VBE, so on a slow
-supply ramp the sequence runs once the buffer can hold the base.
+window. In the run of the table above it crosses over at SLOWFC kHz in steady state (loops testbench, tt). On
+wake the startup block first precharges the base from a diode-connected replica npn fed by seven PTAT
+copies, then runs the loop in a fast mode that trims the replica's mismatch, then hands over to the slow
+mode. The precharge feed is switched at its gates, and its replica sits at the input devices' current
+density, so the base arrives within a few mV and the wake is set by the precharge. The timer waits until
+vdd exceeds 1.3 VBE, so on a slow supply ramp the sequence runs once the buffer can hold the base.
+
+The buffer's output stage is biased from a cascoded replica of its output device whose gate sits on the
+first stage's load, so the stage balances at the load's VGS at every corner. That keeps the buffer's
+systematic offset within 0.05 mV at tt, slow and fast, against 8.5 mV across R_E, and gm R_E is then set by
+rsil unit counts and the input devices' own emitter resistance, whose share the six devices keep to 1.5% to
+5.7%. The random offset of the 1000 um2 input pair, 0.22 mV, is the largest single term of gm R_E's spread.
 
 The two coils are lumped models of off-core parts, L in series with its DC resistance and shunted for Q = 10
 at 2.44 GHz; the kit has no inductor model for ngspice. Every simulation runs with rshunt=1e12 and trtol=1,
 because the kit's self-heating HBT model otherwise stalls the time step when the input devices start from zero
 current at 85 C.
+
+The two-tone testbench measures at -40 and -30 dBm per tone with a 2 ps step and judges the worse IIP3.
+The IM3 products grow 2.9 to 3.0 dB/dB at every corner, so the figure is the small-signal intercept. A 5 ps
+step left a floor in the IM3 bins that grew with the tones (see the note on the step floor).
+
+The extracted core gives its parallel input devices new names, so testbenches that need their currents take
+I_in from the tank coil, and gm_re runs as a command that finds the input devices in the netlist. The R_E
+sweep alters R_E and R_REF unit by unit, so it runs on the core's schematic, as the specification's
+schematic sweep.

@@ -36,14 +36,52 @@ with estimated wire loads, and the two coils and the mixer load are models of pa
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run` in `make check`, run by `.ci/run` on a clean clone of commit
+8fc89e9, whose circuits, layout script and testbenches are those of this commit. In both configurations
+lna_core is the netlist extracted from its layout (Magic, capacitance only), and the base buffer, startup
+block and tank capacitor are simulated from their schematics. The R_E sweep alone runs on the core's
+schematic, as the specification's schematic sweep. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-20 C, rsil low, cap_cmim high, HBT slow) and fast (ff, 1.32 V, 85 C, the opposite passives, HBT fast).
+Per-corner values are in `build/signoff/lna/spec/values.csv` after a run.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| S11, worst 2.35 to 2.50 GHz | -10 dB or less | -24.6 dB | -16.7 dB | -22.7 dB | met |
+| gain into the mixer load, least 2.40 to 2.48 GHz | 10 dB or more | 19.5 dB | 18.3 dB | 15.9 dB | met |
+| NF at 2.44 GHz (.noise) | 5 dB or less | 3.07 dB | 2.32 dB | 4.05 dB | met |
+| IIP3, worse of -40 and -30 dBm per tone | -3 dBm or more | +0.20 dBm | -1.30 dBm | +0.69 dBm | met |
+| gm R_E, 30 mismatch samples | 0.30 to 0.37 | 0.312 to 0.349 | 0.318 to 0.362 | 0.309 to 0.341 | met |
+| gm R_E, mean of the 30 samples | | 0.330 | 0.340 | 0.325 | |
+| wake, en to I_in within 5% | 1 us or less | 0.20 us | 0.55 us | 0.18 us | met |
+| supply power at tt | 1.6 mW or less | 1.29 mW | | | met |
+| whole circuit from power-down, gain of a 2.44 GHz tone | 10 dB or more | 19.8 dB | 18.9 dB | 17.2 dB | met |
+| IIP3 peak of an R_E sweep, gm R_E (core schematic) | 0.27 to 0.40 | 0.364 | | | met |
+| IIP3 at gm R_E = 1 (core schematic) | -8.7 to -4.7 dBm | -5.54 dBm | | | met |
+| PTAT loop phase margin | 45 deg or more | 64.0 deg | 69.5 deg | 61.9 deg | met |
+| base-buffer loop phase margin, worse mode | 45 deg or more | 77.9 deg | 78.4 deg | 77.0 deg | met |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | 1 or more | 1.012 | 1.012 | 1.012 | met |
+| start-up after a 10 us supply ramp, 10 samples | 1 us or less | 0 us | 0 us | 0 us | met |
+| wake with 10 mismatch samples (own row) | 1 us or less | 0.20 to 0.50 us | 0.54 to 0.56 us | 0.18 to 0.52 us | met |
+| wake after en low for 125 ns (own row) | 1 us or less | 0.26 us | 0.55 us | 0.22 us | met |
+| PTAT loop on the extracted core alone (lna_core) | 45 deg or more | 64.0 deg | 69.5 deg | 61.9 deg | met |
+| model against transistors | 3 dB or less | | | | open, no model yet |
+| wake sequencer bench, reset, slack, routing | | | | | open, no logic yet |
+| IIP3, stretch | +1 dBm or more | +0.20 dBm | -1.30 dBm | +0.69 dBm | missed |
+| power-down current at fast, stretch | 100 nA or less | | | 554 nA | missed |
+
+signoff/lna_core.toml ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match,
+1277 fF of extracted wiring, and the PTAT loop row at every corner. signoff/lna.toml ends SIGNOFF OPEN, with
+the model and the wake sequencer's rows open in `signoff/pending`, which CI prints together with the
+stretch rows that are missed and the cases found at the crossings (doc/crossings.md). In the same run the
+IM3 product that sets the IIP3 grew 2.9 to 3.0 dB/dB between the two levels, and the base moved by under 0.01 mV across the
+window. The whole of `.ci/run` took 10 minutes on 8 cores.
 
 ## Layout
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 `make layout` runs `layout/lna_core.py`, which places the kit's PCells one at a time and joins them with
-straight wires into build/layout/lna_core.gds (453 by 146 um). The six input devices sit in two rows under
+straight wires into build/layout/lna_core.gds (453 by 148 um). The six input devices sit in two rows under
 C_C, with the emitter taken straight up to C_C's top plate. Qa and Qb share one common-centroid array of
 six rows, each Qb Qa Qb Qb Qa Qb, with a row of dummies above and below and a dummy at each end. R_E, R_REF
 and R_PTAT are rsil units of one size (w = 2 um, l = 7 um) in one array, R_E in its middle column and R_REF
@@ -98,7 +136,7 @@ the block was designed, and not kept in the project) read 15.0 + j1.0 ohm there 
 
 The base buffer's loop is slow on purpose. The junction sees the loop's response divided by the emitter
 follower's gain, so a loop of a few MHz would reshape R_E at 40 MHz and let the bias drift inside the two-tone
-window. In the run of the table above it crosses over at SLOWFC kHz in steady state (loops testbench, tt). On
+window. In the run of the table above it crosses over at 78 kHz in steady state (loops testbench, tt). On
 wake the startup block first precharges the base from a diode-connected replica npn fed by seven PTAT
 copies, then runs the loop in a fast mode that trims the replica's mismatch, then hands over to the slow
 mode. The precharge feed is switched at its gates, and its replica sits at the input devices' current

@@ -44,5 +44,6 @@ fast-mode crossover to 1.6 to 4.6 MHz over the crossings, and the table above is
 The operating point does not converge in a few mismatch samples at two crossings: gm_re sample 2 at
 ss_cold_high, and wake samples 2 at ss_cold_high and 9 at tt_rsil_high_hbt_slow. There ngspice's
 gmin and source stepping fail and its transient fallback leaves the enabled circuit unsettled, so the
-wake testbench's final current is wrong and its gap measure finds nothing. Every sample at tt, slow and fast converges. These three samples
-are listed in signoff/pending.
+wake testbench's final current is wrong and its gap measure finds nothing. Every sample at tt, slow and fast converges. Raised iteration limits
+converged these three but lost others in a second run (see the note on the enabled operating point),
+so the limits stay at ngspice's defaults and the cases are listed in signoff/pending.

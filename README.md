@@ -37,7 +37,7 @@ with estimated wire loads, and the two coils and the mixer load are models of pa
 ## Results
 
 Every figure below comes from `signoff run` in `make check`, run by `.ci/run` on a clean clone of commit
-8fc89e9, whose circuits, layout script and testbenches are those of this commit. In both configurations
+099eaa2, whose circuits, layout script and testbenches are those of this commit. In both configurations
 lna_core is the netlist extracted from its layout (Magic, capacitance only), and the base buffer, startup
 block and tank capacitor are simulated from their schematics. The R_E sweep alone runs on the core's
 schematic, as the specification's schematic sweep. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
@@ -74,7 +74,7 @@ signoff/lna_core.toml ends SIGNOFF PASS in the same run: zero DRC errors in the 
 the model and the wake sequencer's rows open in `signoff/pending`, which CI prints together with the
 stretch rows that are missed and the cases found at the crossings (doc/crossings.md). In the same run the
 IM3 product that sets the IIP3 grew 2.9 to 3.0 dB/dB between the two levels, and the base moved by under 0.01 mV across the
-window. The whole of `.ci/run` took 10 minutes on 8 cores.
+window. The whole of `.ci/run` took 7.5 minutes on 8 cores.
 
 ## Layout
 

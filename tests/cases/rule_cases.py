@@ -7,21 +7,9 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "nSD.block": (7, 21),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "TRANS": (26, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "PWell.block": (46, 21),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+# the layer map of the check itself, so the cases draw on the layers that it reads
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "layout"))
+from check_rules import LAYERS  # noqa: E402
 
 CASES = []
 

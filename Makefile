@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings
+.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic
 
 all: typical
 
@@ -20,6 +20,12 @@ test-measurement:
 	tclsh tests/test_iip3.tcl
 	tclsh tests/test_re_sweep.tcl
 	tclsh tests/test_commands.tcl
+	tclsh tests/test_logic.tcl
+
+# the wake sequencer's testbench and reset test in Icarus, run in build/logic
+logic:
+	tclsh benches/logic.tcl logic
+	tclsh benches/logic.tcl reset
 
 # the layout rule script on its own cases, then on the drawn core
 test-rules:

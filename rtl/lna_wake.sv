@@ -16,11 +16,27 @@ module lna_wake #(
     localparam int unsigned GAP_WIDTH   = $clog2(GAP_CYCLES + 1);
     localparam int unsigned READY_WIDTH = $clog2(READY_CYCLES + 1);
 
-    // wake synchroniser
-    logic [1:0] wake_sync;
+    // reset synchroniser
+    // Reset is asserted at once and released on a clock edge, so the release meets recovery
+    // and removal whatever the edge of rst_n.
+    logic [1:0] reset_sync;
+    logic       reset_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_sync <= '0;
+        end else begin
+            reset_sync <= {reset_sync[0], 1'b1};
+        end
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // wake synchroniser
+    logic [1:0] wake_sync;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             wake_sync <= '0;
         end else begin
             wake_sync <= {wake_sync[0], wake};
@@ -33,8 +49,8 @@ module lna_wake #(
     logic [GAP_WIDTH-1:0]   gap_count;
     logic [READY_WIDTH-1:0] settle_count;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             en           <= 1'b0;
             ready        <= 1'b0;
             gap_count    <= '0;

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic
+.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic flow
 
 all: typical
 
@@ -64,6 +64,10 @@ CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rsil_low_hbt_fas
 
 crossings: layout
 	signoff sim crossings/lna_crossings.toml gm_re loops wake ac two_tone --corner $(CROSSINGS) -j $(shell nproc) --out build/crossings 2>&1 | tee build/crossings.log
+
+# the wake sequencer through ORFS into build/flow, with its slack at both corners
+flow:
+	tclsh flow/run.tcl
 
 pending:
 	@echo "== signoff/pending"

@@ -1,0 +1,5 @@
+# Global routing layers
+# Global routing keeps 30% of each layer in reserve, against the platform's 5%, which leaves
+# the detailed router room beside the denser tracks.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

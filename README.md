@@ -104,12 +104,15 @@ farthest N+ lies 11.2 um from a tie, and no wide-line space is short (make rules
                        # signoff run on every configuration, then signoff/pending
     make crossings     # each block's shortest testbench at the crossings (outside CI, doc/crossings.md)
     make layout-png    # doc/lna_core_layout.png
+    make flow          # lna_wake through OpenROAD-flow-scripts into build/flow, printing its slack at
+                       # the slow and fast corners and the detailed-route violations
 
 `make check` is the test command, and `.ci/run` calls it on a clean clone after installing what it needs.
 
 The project needs these tools, found on the machine image: ngspice 45 with the kit's OSDI models, the IHP
 SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (`$PYTHON_EXE`, or `klayout` from PyPI, which
-`.ci/run` installs when the module is missing), Magic and Netgen, tclsh, and `signoff`, the project's
+`.ci/run` installs when the module is missing), Magic and Netgen, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh, and `signoff`, the project's
 sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
@@ -121,6 +124,7 @@ SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 | `layout/` | `lna_core.py` (the drawn core), `png.py` (its picture), `check_rules.py` (LU.b and wide-line spacing) |
 | `benches/` | plain ngspice testbenches, one a figure group; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl` |
 | `signoff/` | `lna.limits.toml` and `lna_core.limits.toml` (the locked rows and corners), `lna.toml` (the whole LNA), `lna_core.toml` (the drawn core alone), `pending` |
+| `flow/` | the ORFS configuration of lna_wake (`config.mk`, `constraint.sdc` and the step scripts it names) and `run.tcl`, which runs it and reports the flow's figures |
 | `crossings/` | the crossing corners, a configuration for `make crossings` only |
 | `tests/` | tests of the measurements, the command helpers and the rule check; `tests/cases/` holds the cases they write, `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the design review's findings, their fixes and the runs that cover them |

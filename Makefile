@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic flow
+.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic flow cosim check-model-gm
 
 all: typical
 
@@ -14,13 +14,14 @@ typical:
 	$(SIM) noise --corner tt
 	$(SIM) two_tone --corner tt
 
-check: test-measurement test-rules rules build/ptat_core.spice signoff pending
+check: test-measurement test-rules rules build/ptat_core.spice cosim signoff pending
 
 test-measurement:
 	tclsh tests/test_iip3.tcl
 	tclsh tests/test_re_sweep.tcl
 	tclsh tests/test_commands.tcl
 	tclsh tests/test_logic.tcl
+	tclsh tests/test_model_fit.tcl
 
 # the wake sequencer's testbench and reset test in Icarus, run in build/logic
 logic:
@@ -68,6 +69,25 @@ crossings: layout
 # the wake sequencer through ORFS into build/flow, with its slack at both corners
 flow:
 	tclsh flow/run.tcl
+
+# lna_wake as a shared object for ngspice's d_cosim, which the function testbench loads
+# vlnggen names its output after the first .v source, so a .sv build comes out as a bare .so and is
+# renamed. ngspice exits 0 even when Verilator fails, so the recipe checks for the file itself.
+COSIM_SOURCES := rtl/lna_wake.sv benches/lna_wake_cosim.sv
+
+cosim: build/cosim/lna_wake_cosim.so
+
+build/cosim/lna_wake_cosim.so: $(COSIM_SOURCES)
+	rm -rf build/cosim/_obj_dir build/cosim/.so $@
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -- vlnggen --top-module lna_wake_cosim -j 2 $(addprefix ../../,$(COSIM_SOURCES)) > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "cosim: vlnggen built no shared object" >&2; exit 1; }
+	mv build/cosim/.so $@
+
+# the model's fitted baseband gm R_E at tt against the gm_re row's limits; the second R_REF fault runs it
+check-model-gm:
+	tclsh tests/check_model_gm.tcl
 
 pending:
 	@echo "== signoff/pending"

@@ -100,8 +100,9 @@ farthest N+ lies 11.2 um from a tie, and no wide-line space is short (make rules
 
     make               # the ac, noise and two-tone testbenches at tt, printing S11, gain, NF and IIP3
     make layout        # the drawn core, build/layout/lna_core.gds
-    make check         # the measurement and rule-check tests, the layout and its rule check, then
-                       # signoff run on every configuration, then signoff/pending
+    make cosim         # lna_wake built by Verilator for ngspice's d_cosim, build/cosim/lna_wake_cosim.so
+    make check         # the measurement and rule-check tests, the layout and its rule check, the
+                       # co-simulated lna_wake, then signoff run on every configuration, then signoff/pending
     make crossings     # each block's shortest testbench at the crossings (outside CI, doc/crossings.md)
     make layout-png    # doc/lna_core_layout.png
     make flow          # lna_wake through OpenROAD-flow-scripts into build/flow, printing its slack at
@@ -112,9 +113,10 @@ farthest N+ lies 11.2 um from a tie, and no wide-line space is short (make rules
 The project needs these tools, found on the machine image: ngspice 45 with the kit's OSDI models, the IHP
 SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (`$PYTHON_EXE`, or `klayout` from PyPI, which
 `.ci/run` installs when the module is missing), Magic and Netgen, OpenROAD and Yosys with
-OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh, and `signoff`, the project's
-sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
+OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh, Verilator and g++ (`.ci/run` installs Debian's packages
+when they are missing), and `signoff`, the project's sign-off command. The last line of a `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`.
 
 ## Layout of the project
 
@@ -122,7 +124,7 @@ SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block: cb_input, ptat_core (typed out by `ptat_core.tcl`), lna_core, base_buffer, startup, tank, coils, mixer_load, and the top level lna |
 | `layout/` | `lna_core.py` (the drawn core), `png.py` (its picture), `check_rules.py` (LU.b and wide-line spacing) |
-| `benches/` | plain ngspice testbenches, one a figure group; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl` |
+| `benches/` | plain ngspice testbenches, one a figure group; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl`; `lna_wake_cosim.sv` gives lna_wake the single input and output vectors that the function testbench's d_cosim instance needs |
 | `signoff/` | `lna.limits.toml` and `lna_core.limits.toml` (the locked rows and corners), `lna.toml` (the whole LNA), `lna_core.toml` (the drawn core alone), `pending` |
 | `flow/` | the ORFS configuration of lna_wake (`config.mk`, `constraint.sdc` and the step scripts it names) and `run.tcl`, which runs it and reports the flow's figures |
 | `crossings/` | the crossing corners, a configuration for `make crossings` only |

@@ -117,3 +117,89 @@ proc netlist::walk {subckts cell map prefix model wanted depth} {
     }
     return $found
 }
+
+# A copy of the netlist at PATH, written to OUT, with a 0 V source named vprobe in series with the
+# emitters of DEVICES (paths from netlist::find below TOP). Returns the probe's instance path below TOP
+# (vprobe, or xin.vprobe in the schematic).
+proc netlist::probe_emitters {path out top devices} {
+    set subckts [load $path]
+
+    # the subcircuit that holds the devices, and their shared emitter node
+    set holder ""
+    set names {}
+    foreach device $devices {
+        set parts [split $device .]
+        set cell $top
+        foreach part [lrange $parts 0 end-1] {
+            set child ""
+            foreach instance [dict get $subckts $cell instances] {
+                if {[lindex $instance 0] eq $part} {
+                    set child [lindex $instance 2]
+                }
+            }
+            if {$child eq "" || ![dict exists $subckts $child]} {
+                error "no instance $part in $cell"
+            }
+            set cell $child
+        }
+        if {$holder ne "" && $cell ne $holder} {
+            error "the devices sit in $holder and $cell, not in one subcircuit"
+        }
+        set holder $cell
+        lappend names [lindex $parts end]
+    }
+    set prefix [join [lrange [split [lindex $devices 0] .] 0 end-1] .]
+    set emitter ""
+    foreach instance [dict get $subckts $holder instances] {
+        if {[lsearch -exact $names [lindex $instance 0]] >= 0} {
+            set node [lindex $instance 1 2]
+            if {$emitter ne "" && $node ne $emitter} {
+                error "the devices' emitters sit on $emitter and $node"
+            }
+            set emitter $node
+        }
+    }
+    if {$emitter eq ""} {
+        error "none of $devices found in $holder"
+    }
+
+    # rewrite, joining continuation lines
+    set handle [open $path r]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        if {[string index [string trim $line] 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range [string trim $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set current ""
+    set moved 0
+    set written {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set current [string tolower [lindex $words 1]]
+        } elseif {$first eq ".ends" && $current eq $holder} {
+            lappend written "vprobe e_probe $emitter dc 0 ac 0"
+            set current ""
+        } elseif {$current eq $holder && [lsearch -exact $names $first] >= 0} {
+            if {[string tolower [lindex $words 3]] ne $emitter} {
+                error "cannot read the emitter of $first in '$line'"
+            }
+            set words [lreplace $words 3 3 e_probe]
+            set line [join $words " "]
+            incr moved
+        }
+        lappend written $line
+    }
+    if {$moved != [llength $names]} {
+        error "moved $moved of [llength $names] emitters"
+    }
+    set handle [open $out w]
+    puts $handle [join $written "\n"]
+    close $handle
+    return [expr {$prefix eq "" ? "vprobe" : "$prefix.vprobe"}]
+}

@@ -9,7 +9,7 @@ namespace eval two_tone {
     variable drift_limit_mv 0.05
 }
 
-proc two_tone::read_table {path wanted} {
+proc two_tone::read_table {path wanted {least 4}} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
@@ -42,7 +42,7 @@ proc two_tone::read_table {path wanted} {
         }
         lappend table $values
     }
-    if {[llength $table] < 4} {
+    if {[llength $table] < $least} {
         error "$path holds [llength $table] rows, too few"
     }
     return $table

@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 PYTHON_EXE ?= python3
 
-.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic flow cosim check-model-gm
+.PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic flow cosim check-model-gm sweeps plots datasheet
 
 all: typical
 
@@ -88,6 +88,19 @@ build/cosim/lna_wake_cosim.so: $(COSIM_SOURCES)
 # the model's fitted baseband gm R_E at tt against the gm_re row's limits; the second R_REF fault runs it
 check-model-gm:
 	tclsh tests/check_model_gm.tcl
+
+# datasheet sweeps at tt on the model with the transistors' points beside them, outside CI, into
+# build/sweeps; plots draws the datasheet's PNGs from them into doc/plots
+sweeps: layout
+	tclsh benches/sweeps.tcl
+
+plots:
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh doc/plots.tcl build/sweeps doc/plots
+
+# doc/datasheet.md typed out from a whole signoff run's values (make signoff first)
+datasheet:
+	tclsh doc/datasheet.tcl
 
 pending:
 	@echo "== signoff/pending"

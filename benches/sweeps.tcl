@@ -4,7 +4,8 @@
 # points beside them, and the curves of S11, gain and wake current. Everything is written to
 # build/sweeps: fit/ (the model testbench's own run, whose fit the model decks take), runs/ (one
 # folder a deck) and the tables spacing.dat, power.dat, re.dat, ac.dat and wake.dat that
-# doc/plots.tcl draws.
+# doc/plots.tcl draws. With KEEP=1 the fit and the re_sweep run already in build/sweeps are kept and
+# only the decks are run again.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -55,7 +56,7 @@ proc circuit {deck pattern} {
 proc two_tone_part {spacing quiet_dbm loud_dbm probe osdi} {
     global carrier
     set low [expr {$carrier - $spacing}]
-    set window [expr {1.0 / $spacing}]
+    set window [window $spacing]
     set text "\n.param tone = [format %.6g [emf $quiet_dbm]]\n"
     append text "vtone1 emf mid dc 0 ac 1 sin(0 {tone} [format %.6g $low])\n"
     append text "vtone2 mid 0 dc 0 sin(0 {tone} [format %.6g $carrier])\n"
@@ -78,6 +79,12 @@ proc two_tone_part {spacing quiet_dbm loud_dbm probe osdi} {
     return $text
 }
 
+# The window holds whole periods of every tone and product: one period of the spacing below 40 MHz,
+# and the specification's 25 ns, whole periods of 40 MHz, at 40 MHz and above.
+proc window {spacing} {
+    expr {$spacing < 40e6 - 1 ? 1.0 / $spacing : 25e-9}
+}
+
 # one folder a deck under runs/
 proc add_run {name text} {
     global out runs
@@ -93,6 +100,7 @@ proc measured {name spacing} {
     set folder [file join $out runs $name]
     set two_tone::tone_low [expr {$carrier - $spacing}]
     set two_tone::tone_high $carrier
+    set two_tone::window [window $spacing]
     set values {}
     foreach level {quiet loud} {
         if {[catch {two_tone::measure $folder run_$level run} result]} {
@@ -100,17 +108,24 @@ proc measured {name spacing} {
             return {}
         }
         lappend values [dict get $result tone_dbm] [dict get $result iip3_dbm] \
-            [dict get $result im3_low_dbm] [dict get $result im3_high_dbm]
+            [dict get $result im3_low_dbm] [dict get $result im3_high_dbm] [dict get $result drift_mv]
     }
     return $values
 }
 
 # fit at tt by the model testbench itself
-file delete -force $out
-file mkdir $out
+set keep [expr {[info exists env(KEEP)] && $env(KEEP) eq "1"}]
 set fit_out [file join $out fit]
-if {[catch {exec signoff sim [file join $root signoff lna.toml] model --corner tt --out $fit_out 2>@1} text]} {
-    fail "the model testbench did not run: $text"
+if {$keep} {
+    file delete -force [file join $out runs]
+    set text [slurp [file join $out fit.txt]]
+} else {
+    file delete -force $out
+    file mkdir $out
+    if {[catch {exec signoff sim [file join $root signoff lna.toml] model --corner tt --out $fit_out 2>@1} text]} {
+        fail "the model testbench did not run: $text"
+    }
+    spit [file join $out fit.txt] $text
 }
 puts $text
 if {![regexp -line {lowest_spacing_mhz=([0-9.]+)} $text -> lowest_mhz]} {
@@ -128,10 +143,9 @@ set model_circuit [circuit [file join $fit model_two_tone.sp] {^\.model lna_fitt
 set transistor_circuit [circuit [file join $fit two_tone.sp] {^xload }]
 set osdi [file join $fit lna.osdi]
 
-# spacings whose window, 1/spacing, is a whole number of 2 ps steps; the lowest valid one first
+# spacings at or above the lowest valid one, whose windows are whole numbers of 2 ps steps
 set spacings {}
-foreach window_ns {78 50 40 25 12.5 6.25} {
-    set spacing [expr {1e9 / $window_ns}]
+foreach spacing {10e6 13.3333333333e6 20e6 40e6 80e6 160e6} {
     if {$spacing >= $lowest_mhz * 1e6} {
         lappend spacings $spacing
     }
@@ -150,22 +164,12 @@ foreach pair {{-50 -45} {-40 -35} {-30 -25} {-20 -15}} {
 }
 add_run transistors_power_35 "$transistor_circuit\n[two_tone_part 40e6 -35 -25 xlna.b {}]"
 
-# gm R_E of the model: R_LF set so that a1 times what the junction sees at 40 MHz meets the target
-proc model_gm_re {parameters} {
-    expr {[dict get $parameters a1] * [lindex [fit::seen 40e6 $parameters] 0]}
-}
+# gm R_E of the model as the gm_re row takes it from transistors, at DC: a1 (R_LF + R_DC of the choke).
+# R_LF is set for each target; the 40 MHz figure that the model testbench prints is lower, because
+# C_LF shunts R_LF there.
 set re_points {}
-foreach target {0.15 0.22 0.30 0.32 0.40 0.50 0.65 0.80 1.00 1.20} {
-    set low 0.1
-    set high 500.0
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[model_gm_re [dict replace $parameters r_lf $middle]] < $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+foreach target {0.15 0.22 0.26 0.30 0.33 0.36 0.40 0.45 0.50 0.65 0.80 1.00 1.10} {
+    set low [expr {$target / [dict get $parameters a1] - [dict get $parameters r_dc]}]
     set line [regsub { r_lf=\S+} [fit::model_line lna_fitted $parameters] " r_lf=[format %.6g $low]"]
     set text [regsub -line {^\.model lna_fitted .*$} $model_circuit $line]
     add_run model_re_$target "$text\n[two_tone_part 40e6 -40 -30 nlna#loop $osdi]"
@@ -191,53 +195,62 @@ if {[catch {exec sh -c "xargs -P $jobs -I @ sh -c 'cd @ && SPICE_USERINIT_DIR=$i
 set transistor_fit {}
 set two_tone::tone_low 2.40e9
 set two_tone::tone_high 2.44e9
+set two_tone::window ""
 foreach level {quiet loud} {
     set result [two_tone::measure $fit two_tone_$level two_tone]
     lappend transistor_fit [dict get $result tone_dbm] [dict get $result iip3_dbm] \
-        [dict get $result im3_low_dbm] [dict get $result im3_high_dbm]
+        [dict get $result im3_low_dbm] [dict get $result im3_high_dbm] [dict get $result drift_mv]
 }
 
-set table "# spacing_mhz model_quiet model_loud transistors_quiet transistors_loud (IIP3, dBm; -40 and -30 dBm per tone)\n"
+set table "# spacing_mhz model_quiet model_loud transistors_quiet transistors_loud (IIP3, dBm; -40 and -30 dBm per tone), then the largest base drift of each across its window, mV\n"
 foreach spacing $spacings {
     set tag [format %.2f [expr {$spacing / 1e6}]]
     set model [measured model_spacing_$tag $spacing]
     set transistors [expr {abs($spacing - 40e6) > 1 ? [measured transistors_spacing_$tag $spacing] : $transistor_fit}]
     set row [list $tag]
+    set drifts {}
     foreach values [list $model $transistors] {
         if {$values eq ""} {
             lappend row NaN NaN
+            lappend drifts NaN
         } else {
-            lappend row [format %.3f [lindex $values 1]] [format %.3f [lindex $values 5]]
+            lappend row [format %.3f [lindex $values 1]] [format %.3f [lindex $values 6]]
+            lappend drifts [format %.4f [expr {max(abs([lindex $values 4]), abs([lindex $values 9]))}]]
         }
     }
+    set row [concat $row $drifts]
     append table "[join $row { }]\n"
 }
 spit [file join $out spacing.dat] $table
 
-set table "# tone_dbm iip3_dbm im3_low_dbm im3_high_dbm source (input-referred, 40 MHz spacing)\n"
+set table "# tone_dbm iip3_dbm im3_low_dbm im3_high_dbm drift_mv source (input-referred, 40 MHz spacing; drift of the base across the window)\n"
 foreach quiet {50 40 30 20} {
     set values [measured model_power_$quiet 40e6]
-    foreach {tone iip3 low high} $values {
-        append table [format "%.3f %.3f %.3f %.3f model\n" $tone $iip3 $low $high]
+    foreach {tone iip3 low high drift} $values {
+        append table [format "%.3f %.3f %.3f %.3f %.4f model\n" $tone $iip3 $low $high $drift]
     }
 }
-foreach {tone iip3 low high} [concat $transistor_fit [measured transistors_power_35 40e6]] {
-    append table [format "%.3f %.3f %.3f %.3f transistors\n" $tone $iip3 $low $high]
+foreach {tone iip3 low high drift} [concat $transistor_fit [measured transistors_power_35 40e6]] {
+    append table [format "%.3f %.3f %.3f %.3f %.4f transistors\n" $tone $iip3 $low $high $drift]
 }
 spit [file join $out power.dat] $table
 
-if {[catch {exec signoff sim [file join $root signoff lna.toml] re_sweep --corner tt --out [file join $out re_sweep] 2>@1} text]} {
+if {$keep} {
+    set text [slurp [file join $out re_sweep.txt]]
+} elseif {[catch {exec signoff sim [file join $root signoff lna.toml] re_sweep --corner tt --out [file join $out re_sweep] 2>@1} text]} {
     fail "the re_sweep testbench did not run: $text"
+} else {
+    spit [file join $out re_sweep.txt] $text
 }
 set table "# gm_re iip3_dbm source (-30 dBm per tone, 40 MHz spacing)\n"
 foreach target $re_points {
     set values [measured model_re_$target 40e6]
     if {$values ne ""} {
-        append table [format "%.4f %.3f model\n" $target [lindex $values 5]]
+        append table [format "%.4f %.3f model\n" $target [lindex $values 6]]
     }
 }
-foreach {whole point gm_re} [regexp -all -inline {point(\d+)_gm_re=([0-9.]+)} $text] {
-    if {[regexp "point${point}_iip3_dbm=(\[-0-9.\]+)" $text -> iip3]} {
+foreach {whole point gm_re} [regexp -all -inline {point(\d+)_gm_re ?= ?([0-9.]+)} $text] {
+    if {[regexp "point${point}_iip3_dbm ?= ?(\[-0-9.\]+)" $text -> iip3]} {
         append table [format "%.4f %.3f transistors\n" $gm_re $iip3]
     }
 }

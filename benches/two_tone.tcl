@@ -7,6 +7,8 @@ namespace eval two_tone {
     variable tone_high  2.44e9
     variable source_ohm 50.0
     variable drift_limit_mv 0.05
+    # the coherent window; empty is one period of the spacing, the specification's 25 ns at 40 MHz
+    variable window ""
 }
 
 proc two_tone::read_table {path wanted {least 4}} {
@@ -72,6 +74,7 @@ proc two_tone::measure {folder {name two_tone} {gain_name ""}} {
     variable tone_low
     variable tone_high
     variable drift_limit_mv
+    variable window
     if {$gain_name eq ""} {
         set gain_name $name
     }
@@ -97,7 +100,7 @@ proc two_tone::measure {folder {name two_tone} {gain_name ""}} {
     # coherent window
     set rows [read_table [file join $folder ${name}_wave.dat] {time out base}]
     set step [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
-    set span [expr {1.0 / $spacing}]
+    set span [expr {$window eq "" ? 1.0 / $spacing : $window}]
     set count [expr {round($span / $step)}]
     if {$step <= 0 || abs($count * $step - $span) > 1e-3 * $step} {
         error "time step $step s does not divide the [expr {$span * 1e9}] ns window"

@@ -1,0 +1,121 @@
+#!/usr/bin/env tclsh
+# The datasheet's curves as small PNGs, drawn by gnuplot from the tables of make sweeps:
+#   tclsh doc/plots.tcl build/sweeps doc/plots
+# ac.png (S11 and gain against frequency), iip3_power.png (IM3 against input power with its slope,
+# and IIP3), iip3_spacing.png, iip3_re.png and wake.png. Each table must be there; a missing one
+# fails the script.
+
+lassign $argv tables out
+if {$tables eq "" || $out eq ""} {
+    puts stderr "usage: tclsh doc/plots.tcl TABLES OUT"
+    exit 1
+}
+file mkdir $out
+
+proc table {name} {
+    global tables
+    set path [file normalize [file join $tables $name]]
+    if {![file readable $path]} {
+        puts stderr "plots: cannot read $path"
+        exit 1
+    }
+    return $path
+}
+
+proc lowest_spacing {} {
+    set handle [open [table fit.txt] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {lowest_spacing_mhz=([0-9.]+)} $text -> value]} {
+        puts stderr "plots: fit.txt gives no lowest_spacing_mhz"
+        exit 1
+    }
+    return $value
+}
+
+proc draw {name script} {
+    global out
+    set path [file normalize [file join $out $name]]
+    set head "set terminal pngcairo size 640,420 font 'DejaVu Sans,9'\nset output '$path'\nset grid\nset key box opaque\n"
+    if {[catch {exec gnuplot << "$head$script\n" 2>@1} message]} {
+        puts stderr "plots: gnuplot failed on $name: $message"
+        exit 1
+    }
+    puts "plots: wrote $path"
+}
+
+set ac [table ac.dat]
+draw ac.png "
+set title 'S11 and gain into the mixer load, transistors with the extracted core, tt'
+set xlabel 'frequency (GHz)'
+set ylabel 'S11 (dB)'
+set y2label 'gain (dB)'
+set ytics nomirror
+set y2tics
+set xrange \[1.5:3.5\]
+set object 1 rect from 2.35,graph 0 to 2.50,graph 1 fc rgb '#e8e8ff' fs solid 0.5 behind
+plot '$ac' skip 1 using (\$1/1e9):2 with lines lw 2 title 'S11', \
+     '' skip 1 using (\$1/1e9):3 axes x1y2 with lines lw 2 title 'gain'
+"
+
+set power [table power.dat]
+draw iip3_power.png "
+set multiplot layout 1,2 title 'Two tones at 2.40 and 2.44 GHz, tt'
+set xlabel 'input power per tone (dBm)'
+set ylabel 'lower IM3 product, input-referred (dBm)'
+set key top left
+f(x) = 3*(x + 40) + b
+b = -117
+fit f(x) '$power' using 1:(strcol(6) eq 'model' ? \$3 : 1/0) via b
+plot '$power' using 1:(strcol(6) eq 'model' ? \$3 : 1/0) with linespoints lw 2 title 'model', \
+     '' using 1:(strcol(6) eq 'transistors' ? \$3 : 1/0) with points pt 7 ps 1.2 title 'transistors', \
+     f(x) with lines dt 2 title '3 dB/dB'
+set ylabel 'IIP3 (dBm)'
+set yrange \[-6:4\]
+plot '$power' using 1:(strcol(6) eq 'model' ? \$2 : 1/0) with linespoints lw 2 title 'model', \
+     '' using 1:(strcol(6) eq 'transistors' ? \$2 : 1/0) with points pt 7 ps 1.2 title 'transistors', \
+     -3 with lines lc rgb 'red' dt 2 title 'limit'
+unset multiplot
+"
+
+set spacing [table spacing.dat]
+set lowest [lowest_spacing]
+draw iip3_spacing.png "
+set title 'IIP3 against tone spacing, upper tone at 2.44 GHz, tt'
+set xlabel 'tone spacing (MHz)'
+set ylabel 'IIP3 (dBm)'
+set logscale x
+set xrange \[8:200\]
+set yrange \[-6:4\]
+set arrow 1 from $lowest,graph 0 to $lowest,graph 1 nohead dt 3 lc rgb 'gray40'
+set label 1 'lowest valid spacing of the fit' at $lowest,graph 0.06 offset 0.5,0
+plot '$spacing' using 1:2 with linespoints lw 2 title 'model, -40 dBm', \
+     '' using 1:3 with linespoints lw 2 title 'model, -30 dBm', \
+     '' using 1:4 with points pt 7 ps 1.2 title 'transistors, -40 dBm', \
+     '' using 1:5 with points pt 5 ps 1.2 title 'transistors, -30 dBm', \
+     -3 with lines lc rgb 'red' dt 2 title 'limit'
+"
+
+set re [table re.dat]
+draw iip3_re.png "
+set title 'IIP3 against gm R_E at -30 dBm per tone, tt'
+set xlabel 'gm R_E (at DC)'
+set ylabel 'IIP3 (dBm)'
+set object 1 rect from 0.30,graph 0 to 0.37,graph 1 fc rgb '#e8ffe8' fs solid 0.5 behind
+plot '$re' using 1:(strcol(3) eq 'model' ? \$2 : 1/0) with linespoints lw 2 title 'model', \
+     '' using 1:(strcol(3) eq 'transistors' ? \$2 : 1/0) with points pt 7 ps 1.2 title 'transistors (schematic R_E sweep)'
+"
+
+set wake [table wake.dat]
+draw wake.png "
+set title 'Wake from power-down by a real-edged enable, transistors with the extracted core, tt'
+set xlabel 'time (us)'
+set ylabel 'current (mA)'
+set y2label 'en (V)'
+set ytics nomirror
+set y2tics
+set key bottom right
+plot '$wake' skip 1 using (\$1*1e6):(\$2*1e3) with lines lw 2 title 'input device emitter current', \
+     '' skip 1 using (\$1*1e6):(\$3*1e3) with lines lw 2 title 'supply current', \
+     '' skip 1 using (\$1*1e6):4 axes x1y2 with lines dt 2 title 'en'
+"

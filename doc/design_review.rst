@@ -185,3 +185,30 @@ it, and from drawing the core.
      - serious
      - A planted layout fault leaves one Qb emitter unconnected.
      - the faults check of ``signoff/lna_core.toml``
+   * - 28
+     - lna_wake released its reset straight into the state flops, so a release near a clock edge could
+       leave en and ready unknown.
+     - serious
+     - A two-flop synchroniser, asserted asynchronously, releases the internal reset; the flow takes
+       rst_n as a false path.
+     - ``reset`` (``unknown_outputs``) and ``logic`` in Icarus; ``flow`` slack at slow and fast
+   * - 29
+     - The function testbench drove en from an ideal source, so the wake sequencer never met the analog
+       core.
+     - serious
+     - lna_wake runs in d_cosim (Verilator through vlnggen), its clock through 1 kohm and a kit buffer
+       with 1 ns edges, and drives en through a kit buffer.
+     - ``function`` and ``function_ready`` at tt, slow and fast
+   * - 30
+     - The first model read IIP3 up to 3.1 dB from the transistors with a wrong IM3 slope: the junction's
+       charge, its fourth and fifth orders and the base side's series resistance were missing.
+     - serious
+     - All three are fitted from block simulations at each corner (the note on the model's junction
+       charge).
+     - ``model`` (``iip3_error_db``) at tt, slow and fast; tests/test_model_fit.tcl
+   * - 31
+     - Nothing showed that the model follows a slip in the circuit.
+     - minor
+     - The R_REF fault is planted a second time, and an own check holds the model's fitted gm R_E to the
+       gm_re limits.
+     - the faults check of ``signoff/lna.toml`` (``ref_unit_short_model``, ``make check-model-gm``)

@@ -107,6 +107,12 @@ farthest N+ lies 11.2 um from a tie, and no wide-line space is short (make rules
     make layout-png    # doc/lna_core_layout.png
     make flow          # lna_wake through OpenROAD-flow-scripts into build/flow, printing its slack at
                        # the slow and fast corners and the detailed-route violations
+    make logic         # lna_wake's self-checking testbench in Icarus (make logic, then the reset test
+                       # with tclsh benches/logic.tcl reset)
+    make sweeps        # datasheet sweeps at tt outside CI: the model's IIP3 against tone spacing, input
+                       # power and gm R_E with the transistors' points, into build/sweeps
+    make plots         # the datasheet's PNGs from build/sweeps into doc/plots (gnuplot)
+    make datasheet     # doc/datasheet.md typed out from the values of a whole signoff run (make check first)
 
 `make check` is the test command, and `.ci/run` calls it on a clean clone after installing what it needs.
 

@@ -76,11 +76,11 @@ Per-corner values are in `build/signoff/lna/spec/values.csv` after a run.
 | power-down current at fast, stretch | 100 nA or less | | | 554 nA | missed |
 
 signoff/lna_core.toml ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match,
-1277 fF of extracted wiring, and the PTAT loop row at every corner. signoff/lna.toml ends SIGNOFF OPEN, with
-the datasheet and the model's sweeps open in `signoff/pending`, which CI prints together with the
+1277 fF of extracted wiring, and the PTAT loop row at every corner. At 6dbd80c both configurations end SIGNOFF PASS, with the datasheet and the model's sweeps still listed in
+`signoff/pending`, which CI prints together with the
 stretch rows that are missed and the cases found at the crossings (doc/crossings.md). In the same run the
 IM3 product that sets the IIP3 grew 2.9 to 3.0 dB/dB between the two levels, and the base moved by under 0.01 mV across the
-window. The whole of `.ci/run` took 7.5 minutes on 8 cores at 099eaa2; with the model, the co-simulated function testbench and the flow, its signoff spec check alone took 24 minutes at 6dbd80c.
+window. The whole of `.ci/run` took 7.5 minutes on 8 cores at 099eaa2; with the model, the co-simulated function testbench and the flow, the whole of `.ci/run` took 39 minutes at 6dbd80c (its spec check 24 minutes, its faults 10), over the 30-minute aim.
 
 ## Layout
 

@@ -28,11 +28,7 @@ proc printed {path} {
 
 # {f re im} rows of one pair of columns
 proc pairs {path columns {least 3}} {
-    set rows {}
-    foreach row [two_tone::read_table $path [linsert $columns 0 frequency] $least] {
-        lappend rows $row
-    }
-    return $rows
+    two_tone::read_table $path [linsert $columns 0 frequency] $least
 }
 
 # the row of a sweep at frequency f
@@ -122,10 +118,7 @@ if {[catch {
     set parameters [dict merge $parameters [fit::output $output]]
     set transfer [at_frequency [pairs $carrier {out_re out_im}] 2.44e9]
     set z_out [lrange [at_frequency $output 2.44e9] 1 2]
-    # The measured ratio is over the whole emitter current, charge current included; the model's
-    # alpha scales the conduction current alone.
-    set charge_ratio [expr {hypot(1.0, 2 * $fit::pi * 2.44e9 * [dict get $parameters q1] / [dict get $parameters a1])}]
-    dict set parameters alpha [expr {[fit::alpha [lrange $transfer 1 2] $z_out] * $charge_ratio}]
+    dict set parameters alpha [fit::alpha [lrange $transfer 1 2] $z_out 2.44e9 $parameters]
 
     # wake and supply
     set wake [fit::wake [two_tone::read_table [file join $folder model_wake.dat] {time i_in i_vdd en_level}] \

@@ -253,26 +253,36 @@ proc fit::shunt {rows parameters} {
     return [dict create g_x $g_x c_x $c_x]
 }
 
-# the base side from its impedance at the carrier and its second harmonic; rows are {f re im}. It is a
-# series resistance and a parallel tank: the tank is fitted to the carrier once the resistance is
-# taken out, and the resistance to what the tank leaves at the harmonic, in turn until both settle.
-proc fit::tank {rows r_b} {
+# G, C and L of a parallel tank from its admittance; rows are {f g b}, and what names it in an error
+proc fit::parallel {rows what} {
     variable pi
     set conductance {}
     set susceptance {}
     foreach row $rows {
-        lassign $row f re im
-        set y [inv [list [expr {$re - $r_b}] $im]]
+        lassign $row f g b
         set w [expr {2 * $pi * $f}]
-        lappend conductance [list [lindex $y 0] 1.0]
-        lappend susceptance [list [lindex $y 1] $w [expr {-1.0 / $w}]]
+        lappend conductance [list $g 1.0]
+        lappend susceptance [list $b $w [expr {-1.0 / $w}]]
     }
     lassign [least_squares $conductance] g
     lassign [least_squares $susceptance] c inverse_l
     if {$g <= 0 || $c <= 0 || $inverse_l <= 0} {
-        error "the base side does not look like a parallel tank at the carrier (G $g, C $c, 1/L $inverse_l)"
+        error "$what does not look like a parallel tank (G $g, C $c, 1/L $inverse_l)"
     }
-    return [dict create g_t $g c_t $c l_t [expr {1.0 / $inverse_l}]]
+    return [list $g $c [expr {1.0 / $inverse_l}]]
+}
+
+# the base side from its impedance at the carrier and its second harmonic; rows are {f re im}. It is a
+# series resistance and a parallel tank: the tank is fitted to the carrier once the resistance is
+# taken out, and the resistance to what the tank leaves at the harmonic, in turn until both settle.
+proc fit::tank {rows r_b} {
+    set admittances {}
+    foreach row $rows {
+        lassign $row f re im
+        lappend admittances [concat $f [inv [list [expr {$re - $r_b}] $im]]]
+    }
+    lassign [parallel $admittances "the base side at the carrier"] g c l
+    return [dict create g_t $g c_t $c l_t $l]
 }
 
 proc fit::base {carrier harmonic} {
@@ -399,37 +409,28 @@ proc fit::baseband_range {rows parameters} {
 # parallel G, C and L of the output from its impedance with the load, less the load's admittance;
 # rows are {f z_re z_im load_re load_im}
 proc fit::output {rows} {
-    variable pi
-    set conductance {}
-    set susceptance {}
+    set admittances {}
     foreach row $rows {
         lassign $row f z_re z_im load_re load_im
-        set y [sub [inv [list $z_re $z_im]] [list $load_re $load_im]]
-        set w [expr {2 * $pi * $f}]
-        lappend conductance [list [lindex $y 0] 1.0]
-        lappend susceptance [list [lindex $y 1] $w [expr {-1.0 / $w}]]
+        lappend admittances [concat $f [sub [inv [list $z_re $z_im]] [list $load_re $load_im]]]
     }
-    lassign [least_squares $conductance] g
-    lassign [least_squares $susceptance] c inverse_l
-    if {$g <= 0 || $c <= 0 || $inverse_l <= 0} {
-        error "the output does not look like a parallel tank (G $g, C $c, 1/L $inverse_l)"
-    }
-    return [dict create g_out $g c_out $c l_out [expr {1.0 / $inverse_l}]]
+    lassign [parallel $admittances "the output"] g c l
+    return [dict create g_out $g c_out $c l_out $l]
 }
 
-# collector current over emitter current at the carrier: the probe's transfer to the output over
-# the output impedance with the load
-proc fit::alpha {transfer z_out} {
-    set ratio [mul $transfer [inv $z_out]]
-    set alpha [mag $ratio]
-    if {$alpha < 0.5 || $alpha > 1.2} {
-        error [format "collector over emitter current is %.3f, not near one" $alpha]
+# collector current over conduction current at frequency f: the probe's transfer to the output over
+# the output impedance with the load gives it over the whole emitter current, charge current
+# included, and the model's alpha scales the conduction current alone
+proc fit::alpha {transfer z_out f parameters} {
+    variable pi
+    set measured [mag [mul $transfer [inv $z_out]]]
+    if {$measured < 0.5 || $measured > 1.2} {
+        error [format "collector over emitter current is %.3f, not near one" $measured]
     }
-    return $alpha
+    set charge [expr {2 * $pi * $f * [dict get $parameters q1] / [dict get $parameters a1]}]
+    return [expr {$measured * hypot(1.0, $charge)}]
 }
 
-# wake time constant: the model's bias reaches 5% of final when the transistors' current does;
-# rows are {time i_in i_vdd en}
 proc fit::wake {rows final threshold} {
     set rise ""
     set settled ""

@@ -2,6 +2,25 @@
 
 namespace eval netlist {}
 
+# the lines of a netlist with each continuation (+) joined to the statement before it, over any
+# comment or blank line between them; comments and blank lines stay in place
+proc netlist::logical_lines {text} {
+    set lines {}
+    set statement -1
+    foreach line [split $text "\n"] {
+        set trimmed [string trim $line]
+        if {[string index $trimmed 0] eq "+" && $statement >= 0} {
+            lset lines $statement "[lindex $lines $statement] [string trim [string range $trimmed 1 end]]"
+            continue
+        }
+        if {$trimmed ne "" && [string index $trimmed 0] ne "*"} {
+            set statement [llength $lines]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
 # {name {ports {...} instances {{name nodes model} ...}}}, names lowercased
 proc netlist::load {path} {
     if {![file readable $path]} {
@@ -11,16 +30,10 @@ proc netlist::load {path} {
     set text [read $handle]
     close $handle
 
-    # join continuation lines
     set lines {}
-    foreach line [split [string tolower $text] "\n"] {
+    foreach line [logical_lines [string tolower $text]] {
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
+        if {$line ne "" && [string index $line 0] ne "*"} {
             lappend lines $line
         }
     }
@@ -163,16 +176,9 @@ proc netlist::probe_emitters {path out top devices} {
         error "none of $devices found in $holder"
     }
 
-    # rewrite, joining continuation lines
+    # rewrite, continuation lines joined
     set handle [open $path r]
-    set lines {}
-    foreach line [split [read $handle] "\n"] {
-        if {[string index [string trim $line] 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range [string trim $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [logical_lines [read $handle]]
     close $handle
     set current ""
     set moved 0

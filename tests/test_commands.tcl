@@ -69,4 +69,9 @@ foreach {label text} [list \
 set figures [command::figures "x\ngm_re = 3.3e-01\ni_in_ma = 0.56\nError = 2\n"]
 check "figures are the name = number lines" {[llength $figures] == 3 && [lindex $figures 0] eq "gm_re = 3.3e-01"} "got '$figures'"
 
+# a continuation joins the statement before it, over a comment between them; the comment stays
+set joined [netlist::logical_lines "xq1 c b\n* a comment\n+ e vss npn13G2\n\nr1 a b 1k"]
+check "continuation over a comment joins its statement" \
+    {[lindex $joined 0] eq "xq1 c b e vss npn13G2" && [lindex $joined 1] eq "* a comment" && [lindex $joined end] eq "r1 a b 1k"} $joined
+
 finish

@@ -56,6 +56,12 @@ set charge [fit::charge [cases::charge_rows 2.44e9 21e-3 0.25e-12 2e-12] 2.44e9]
 check "charge: q1 = C0 and q2 = C1/2 within 0.1%" \
     {[near [dict get $charge q1] 0.25e-12 1e-3] && [near [dict get $charge q2] 1e-12 1e-3] && abs([dict get $charge q3]) < 1e-15} $charge
 
+# alpha: 0.98 over the whole emitter current, with a charge of a fifth of the conductance at the carrier
+set w [expr {2 * $fit::pi * 2.44e9}]
+set alpha [fit::alpha {49.0 0.0} {50.0 0.0} 2.44e9 [dict create a1 20e-3 q1 [expr {0.2 * 20e-3 / $w}]]]
+check "alpha: the conduction current's share, 0.98 x sqrt(1.04)" {[near $alpha [expr {0.98 * sqrt(1.04)}] 1e-6]} $alpha
+check "alpha far from one fails" {[catch {fit::alpha {20.0 0.0} {50.0 0.0} 2.44e9 [dict create a1 20e-3 q1 0.0]}] == 1} ""
+
 # baseband: a known network behind the choke is found again, down to the lowest spacing given
 set known [dict create c_c 8e-12 g_x 1.4e-4 c_x 0.12e-12 r_b 0.14 g_t 0.76 c_t 4.2e-10 l_t 1.05e-11 \
     r_lf 14.6 c_lf 34e-12 c_loop 3e-8 r_loop $fit::r_loop]

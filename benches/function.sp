@@ -8,7 +8,7 @@ xload rfout vdd 0 mixer_load
 
 * 32 MHz clock, rising edges from 10 ns
 * With 50 ohm and 0.5 ns edges the slow corner stopped with 'timestep too small' in the clock buffer at
-* the fourth edge. Either 1 kohm or 1 ns edges cured it, and we take both.
+* the fourth edge. Either 1 kohm or 1 ns edges cured it, and the testbench takes both.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 14.625n 31.25n)
 rclk clk_source clk_pad 1k
 xclkbuf clk clk_pad vdd 0 sg13g2_buf_1

@@ -136,13 +136,16 @@ is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block: cb_input, ptat_core (typed out by `ptat_core.tcl`), lna_core, base_buffer, startup, tank, coils, mixer_load, and the top level lna |
 | `layout/` | `lna_core.py` (the drawn core), `png.py` (its picture), `check_rules.py` (LU.b and wide-line spacing) |
-| `benches/` | plain ngspice testbenches, one a figure group; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl`; `lna_wake_cosim.sv` gives lna_wake the single input and output vectors that the function testbench's d_cosim instance needs |
+| `rtl/` | `lna_wake.sv`, the wake sequencer |
+| `model/` | `lna.va`, the Verilog-A model of the LNA, compiled by OpenVAF |
+| `benches/` | plain ngspice testbenches, one a figure group; `model.tcl` fits the model at the corner (`model_fit.tcl`, with the decks `model_fit.sp`, `model_junction.sp`, `model_noise.sp`, `model_two_tone.sp`) and runs the same two-tone test on it and on the transistors; `sweeps.tcl` runs the datasheet sweeps; `lna_wake_tb.sv`, `lna_wake_reset_tb.sv` and `logic.tcl` are lna_wake's testbenches; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl`; `lna_wake_cosim.sv` gives lna_wake the single input and output vectors that the function testbench's d_cosim instance needs |
 | `signoff/` | `lna.limits.toml` and `lna_core.limits.toml` (the locked rows and corners), `lna.toml` (the whole LNA), `lna_core.toml` (the drawn core alone), `pending` |
 | `flow/` | the ORFS configuration of lna_wake (`config.mk`, `constraint.sdc` and the step scripts it names) and `run.tcl`, which runs it and reports the flow's figures |
 | `crossings/` | the crossing corners, a configuration for `make crossings` only |
 | `tests/` | tests of the measurements, the command helpers and the rule check; `tests/cases/` holds the cases they write, `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the design review's findings, their fixes and the runs that cover them |
 | `doc/crossings.md` | the crossings and their figures |
+| `doc/datasheet.tcl`, `doc/plots.tcl` | the datasheet's generator (from a whole run's values) and its plots' (gnuplot, from build/sweeps) |
 | `doc/notes/` | one short note for each design failure met, with its cause and fix |
 
 ## Design notes
@@ -163,9 +166,11 @@ vdd exceeds 1.3 VBE, so on a slow supply ramp the sequence runs once the buffer 
 
 The buffer's output stage is biased from a cascoded replica of its output device whose gate sits on the
 first stage's load, so the stage balances at the load's VGS at every corner. That keeps the buffer's
-systematic offset within 0.05 mV at tt, slow and fast, against 8.5 mV across R_E, and gm R_E is then set by
+systematic offset within 0.05 mV at tt, slow and fast (the note on the systematic offset), against 8.5 mV
+across R_E, and gm R_E is then set by
 rsil unit counts and the input devices' own emitter resistance, whose share the six devices keep to 1.5% to
-5.7%. The random offset of the 1000 um2 input pair, 0.22 mV, is the largest single term of gm R_E's spread.
+5.7% (the note on the R_E share). The random offset of the 1000 um2 input pair, 0.22 mV, is the largest single
+term of gm R_E's spread; the run that gave that figure is not recorded.
 
 The two coils are lumped models of off-core parts, L in series with its DC resistance and shunted for Q = 10
 at 2.44 GHz; the kit has no inductor model for ngspice. Every simulation runs with rshunt=1e12 and trtol=1,
@@ -173,7 +178,8 @@ because the kit's self-heating HBT model otherwise stalls the time step when the
 current at 85 C.
 
 The two-tone testbench measures at -40 and -30 dBm per tone with a 2 ps step and judges the worse IIP3.
-The IM3 products grow 2.9 to 3.0 dB/dB at every corner, so the figure is the small-signal intercept. A 5 ps
+The IM3 products grew 2.9 to 3.0 dB/dB at every corner in the run of 099eaa2, so the figure is the
+small-signal intercept. A 5 ps
 step left a floor in the IM3 bins that grew with the tones (see the note on the step floor).
 
 The extracted core gives its parallel input devices new names, so testbenches that need their currents take

@@ -1,6 +1,6 @@
 # Datasheet sweeps: void points at most tone spacings
 
-The first `make sweeps` took a window of one period of each spacing (78, 40, 12.5 and 6.25 ns among
+The first `make sweeps` (on the tree of commit 05b9141) took a window of one period of each spacing (78, 40, 12.5 and 6.25 ns among
 them). A window must also hold whole periods of both tones, and 2.44 GHz has whole periods only in
 multiples of 25 ns, so those points read IIP3 near -30 dBm and were void. Fix: spacings of 13.3, 20 and
 40 MHz take one period of the spacing (75, 50 and 25 ns), and 80 and 160 MHz take 25 ns, which holds

@@ -98,9 +98,10 @@ plots:
 	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 	tclsh doc/plots.tcl build/sweeps doc/plots
 
-# doc/datasheet.md typed out from a whole signoff run's values (make signoff first)
+# doc/datasheet.md typed out from a whole signoff run's values (make signoff first, or FROM=a clone
+# that .ci/run ran in) and the curves of make plots
 datasheet:
-	tclsh doc/datasheet.tcl
+	tclsh doc/datasheet.tcl $(if $(FROM),-from $(FROM))
 
 pending:
 	@echo "== signoff/pending"

@@ -1,18 +1,7 @@
 #!/usr/bin/env tclsh
-# Types out doc/datasheet.md: the design, ports, operating conditions, and every row of the
-# configurations at tt, slow and fast from the values.csv that a whole signoff run leaves, with
-# each figure's source and the run that made it. The design's prose is in this script; the
-# figures come only from the run.
-#   tclsh doc/datasheet.tcl [RUN_LABEL]
-# RUN_LABEL names the run (make datasheet gives the commit it ran on). A configuration without
-# its values, a row that the run did not report, or a line of a configuration that the parser
-# does not read fails the script.
+# doc/datasheet.md from a whole signoff run: tclsh doc/datasheet.tcl [-from TREE] [RUN_LABEL]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set label [lindex $argv 0]
-if {$label eq ""} {
-    set label "signoff run, commit [string trim [exec git -C $root rev-parse --short HEAD]]"
-}
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -27,6 +16,23 @@ proc slurp {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# TREE is a checkout whose build/signoff holds the run, such as the clean clone that .ci/run ran in
+set tree $root
+if {[lindex $argv 0] eq "-from"} {
+    set tree [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
+set label [lindex $argv 0]
+if {$label eq ""} {
+    set commit [string trim [exec git -C $tree describe --always --dirty]]
+    set report [file join $tree build signoff lna report.json]
+    if {![file exists $report]} {
+        fail "no signoff report at $report"
+    }
+    set finished [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set label "signoff run on commit $commit, finished $finished"
 }
 
 # [[spec]] and [[corner]] tables of a configuration and the files it includes, as lists of dicts
@@ -108,46 +114,70 @@ proc limits {spec} {
     return ""
 }
 
-# the value or range of values of a row at one corner, and where it came from
+# the value at one corner to four figures, or the range of a row run on mismatch samples
 proc cell {entries corner} {
     set numbers {}
-    set sources {}
     foreach entry $entries {
-        lassign $entry where value netlist
+        lassign $entry where value
         if {$where eq $corner || [string match "$corner *" $where] || [string match "$corner/*" $where]} {
-            if {[string is double -strict $value]} {
-                lappend numbers $value
-            } else {
-                lappend numbers $value
-            }
-            if {$netlist ni $sources} {
-                lappend sources $netlist
-            }
+            lappend numbers $value
         }
     }
-    if {$numbers eq ""} {
-        return [list "" $sources]
+    if {[lsearch -not -regexp $numbers {^[-+0-9.eE]+$}] >= 0} {
+        fail "cannot read the values [join $numbers {, }] at $corner"
     }
-    set numeric [lsearch -all -inline -not -regexp $numbers {[^-+0-9.eE]}]
-    if {[llength $numbers] == 1 || [llength $numeric] != [llength $numbers]} {
-        return [list [join $numbers ", "] $sources]
+    if {[llength $numbers] <= 1} {
+        return [lmap number $numbers {format %.4g $number}]
     }
-    set sorted [lsort -real $numeric]
-    return [list "[lindex $sorted 0] to [lindex $sorted end]" $sources]
+    set sorted [lsort -real $numbers]
+    return "[format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]]"
 }
 
-proc source_words {figure sources} {
-    set words {}
-    foreach source $sources {
-        lappend words [string map {extracted "extracted layout" rc "extracted layout"} $source]
+# What the run simulated for the core: the first line of the lna_core netlist that the run left
+proc drawn_source {name} {
+    global tree
+    set path [file join $tree build signoff $name netlists lna_core.spice]
+    set handle [open $path r]
+    set first [gets $handle]
+    close $handle
+    if {[string match "*extracted*" $first]} {
+        return "extracted core"
     }
-    set where [join $words ", "]
+    return "core schematic"
+}
+
+# Where a row's figure comes from. signoff labels a row 'schematic' while any block of it is
+# simulated from its schematic; the run's own lna_core netlist says whether the core was extracted.
+proc source_words {figure drawn config} {
     switch -glob -- $figure {
-        model.* { return "model, against transistors ($where)" }
+        model.* { return "model against transistors ($drawn)" }
         logic.* - reset.* { return "RTL in Icarus" }
-        flow.* { return "gate level, OpenROAD flow" }
-        default { return $where }
+        flow.* { return "gate level, OpenROAD flow timed at its own slow and fast corners" }
+        re_sweep.* { return "core schematic (the sweep alters R_E unit by unit), other blocks schematic" }
+        core_loop.* { return "$drawn alone" }
+        default { return "$drawn, other blocks schematic" }
     }
+}
+
+# met or missed, from every value of the row against its limits
+proc status {spec entries} {
+    set missed 0
+    foreach entry $entries {
+        set value [lindex $entry 1]
+        if {![string is double -strict $value]} {
+            return "unread"
+        }
+        if {([dict exists $spec min] && $value < [dict get $spec min]) || ([dict exists $spec max] && $value > [dict get $spec max])} {
+            set missed 1
+        }
+    }
+    if {!$missed} {
+        return met
+    }
+    if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+        return "missed (stretch)"
+    }
+    return "not met"
 }
 
 set configurations {
@@ -157,43 +187,43 @@ set configurations {
 
 set rows_text ""
 set corner_rows {}
+set verdicts {}
 foreach {name config words} $configurations {
+    if {![regexp {"verdict":\s*"(\w+)"} [slurp [file join $tree build signoff $name report.json]] -> verdict]} {
+        fail "the report of $name gives no verdict"
+    }
+    lappend verdicts "SIGNOFF $verdict on $config"
     lassign [tables [file join $root $config]] specs corners
     if {$corner_rows eq ""} {
         set corner_rows $corners
     }
-    set found [values [file join $root build signoff $name spec values.csv]]
+    set found [values [file join $tree build signoff $name spec values.csv]]
+    set drawn [drawn_source $name]
     append rows_text "\n### $words (`$config`)\n\n"
-    append rows_text "| row | what | limit | tt | slow | fast | source |\n|---|---|---|---|---|---|---|\n"
+    append rows_text "| row | what | limit | tt | slow | fast | status | source |\n|---|---|---|---|---|---|---|---|\n"
     foreach spec $specs {
         set row [dict get $spec name]
         if {![dict exists $found $row]} {
-            fail "the run reported no value of $row in build/signoff/$name/spec/values.csv"
+            fail "the run reported no value of $row in [file join $tree build signoff $name spec values.csv]"
         }
         set entries [dict get $found $row]
+        set expected [expr {[dict exists $spec corners] ? [dict get $spec corners] : {tt slow fast}}]
         set cells {}
-        set sources {}
         foreach corner {tt slow fast} {
-            lassign [cell $entries $corner] text from
-            lappend cells [expr {$text eq "" ? "not run" : $text}]
-            foreach item $from {
-                if {$item ni $sources} {
-                    lappend sources $item
-                }
+            set text [cell $entries $corner]
+            if {$corner in $expected && $text eq ""} {
+                fail "the run reported no value of $row at $corner"
             }
-        }
-        if {[lsearch -exact $cells "not run"] >= 0 && [llength $entries] > 0 && [lindex $entries 0 0] ni {tt slow fast}} {
-            # a row with no corners (logic, flow) is reported once
-            set cells [list [lindex [cell $entries [lindex $entries 0 0]] 0] "" ""]
+            lappend cells $text
         }
         set what [expr {[dict exists $spec about] ? [dict get $spec about] : ""}]
-        if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
-            set what "stretch: $what"
+        if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true" && ![string match -nocase *stretch* $what]} {
+            set what "$what, stretch"
         }
         if {[dict exists $spec samples]} {
             append what " ([dict get $spec samples] mismatch samples)"
         }
-        append rows_text "| $row | $what | [limits $spec] | [join $cells { | }] | [source_words [dict get $spec figure] $sources] |\n"
+        append rows_text "| $row | $what | [limits $spec] | [join $cells { | }] | [status $spec $entries] | [source_words [dict get $spec figure] $drawn $name] |\n"
     }
 }
 
@@ -207,74 +237,110 @@ foreach corner $corner_rows {
     append corners_text "| $name | $process | $vdd V | $temp C | $res | $cap | $hbt |\n"
 }
 
+# the curves' run, written by doc/plots.tcl
+set curves_run [string trim [slurp [file join $root doc plots run.txt]]]
+
 set handle [open [file join $root doc datasheet.md] w]
-puts $handle "<!-- Typed out by doc/datasheet.tcl from the values of a whole signoff run; do not edit by hand. -->
+puts $handle "<!-- Typed out by doc/datasheet.tcl from a whole signoff run's values; do not edit by hand. -->
 
-# suture-lna: 2.4 GHz common-base LNA with robust IM3 cancellation
+# suture-lna
 
-suture-lna is a low-noise amplifier for the 2.40 to 2.48 GHz band of a duty-cycled wearable radio, on
-IHP SG13G2 with the npn13G2 HBT. Its input is a common-base stage with Klimovitch's robust IM3
-cancellation: the emitter sees the 50 ohm source at the carrier and its second harmonic and R_E at
-baseband, and third-order distortion cancels when gm R_E sits near 1/3. A PTAT delta-VBE core holds gm
-at ln N / R with R_REF matched to R_E in the same rsil unit, so gm R_E is set by counts of units. A
-replica-biased base buffer holds the base quiet, a start-up block wakes the core from power-down
-within 1 us of a real-edged enable, and the wake sequencer lna_wake (SystemVerilog, 32 MHz) drives
-en and raises ready once the LNA has settled. The core draws about 0.5 mA from 1.2 V.
+suture-lna is a 2.4 GHz low-noise amplifier for the duty-cycled radio of a wearable monitor, on IHP
+SG13G2 with the npn13G2 HBT. It is a common-base stage whose third-order intermodulation cancels by
+construction (Klimovitch, \"On Robust Suppression of Third-Order Intermodulation Terms in Small-Signal
+Bipolar Amplifiers\"). The emitter of the input device sees the 50 ohm source at the carrier and its
+second harmonic, and a small resistor R_E at baseband. The IM3 terms then cancel when gm R_E is near
+1/3. A PTAT core sets gm = ln N / R_PTAT, and a slow loop holds the emitter's DC voltage at a copy of
+the PTAT current in R_REF, so gm R_E is a ratio of rsil unit counts and holds over process and
+temperature. The input device is biased for about 0.5 mA.
 
-    rfin --C_C--+-- e   npn13G2 x6 (common base) --- c --+-- rfout --> mixer input
-                |                                        |
-              choke                                 tank (coil_t)
-                |                                        |
-              R_E (rsil) + trim cap                     vdd
-                                  b <-- base buffer <-- PTAT core (gm = ln N / R_REF) <-- startup <-- en
-    wake, clk, rst_n --> lna_wake --> en, ready
+\`\`\`
+                   vdd                                        vdd
+                    |                                          |
+                  L_T (off-core, Q 10)                   ptat_core: Qa 12 x Nx 1, Qb 24 x Nx 10,
+                    |    tank cap + 1.2 ohm              R_PTAT 57 rsil units, R_REF 6 units,
+  rfout <-----------+----||--/\\/\\-- vss                  PMOS mirrors, error amplifier
+  (mixer_load)      |                                          | vref
+                  Q_in, 6 x npn13G2 Nx 10                      v
+                    |   base <------------------------ base_buffer: sense low-pass, OTA with a
+  rfin --| C_C |----+ emitter ---- sense ------------>  replica-biased output, C_B 42 pF, replica
+                    |                                  precharge, slow and fast modes
+                  L_CH (off-core, 13 nH, Q 10)                 ^ pre, fast, pd
+                    |                                          |
+                  R_E (2 rsil units) || C_E 35 pF        startup: enable inverters, PTAT kick,
+                    |                                    supply-good, wake timer  <---- en
+                   vss                                                              ^
+                                                        lna_wake (32 MHz) ----------+--> ready
+\`\`\`
+
+A replica-biased buffer holds the base quiet at baseband. From power-down, the startup block kicks the
+PTAT core, precharges the buffer's capacitor and runs the buffer in its fast mode until a timer ends,
+so the core current settles within 1 us of en. The wake sequencer lna_wake raises en on a synchronised
+wake and raises ready once the LNA has settled at its slowest corner.
+
+The drawn core (lna_core) holds the input devices, C_C, R_E, C_E and the PTAT core with its error
+amplifier.
+
+!\[layout of the core\](lna_core_layout.png)
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | rfin | input | RF input from a 50 ohm source, DC blocked inside |
-| rfout | output | tank node, drives the mixer input through its own coupling |
+| rfout | output | tank node, to the mixer input through the mixer's own coupling |
 | en | input | enable, CMOS level, high is on |
 | vdd | supply | 1.08 to 1.32 V |
-| vss | ground | substrate and ground |
+| vss | ground | ground and substrate |
 
-lna_wake: clk (32 MHz), rst_n (asynchronous assert, synchronised release), wake (asynchronous) in;
-en and ready out. en follows a synchronised wake, is held low for at least four clocks after wake
-drops, and ready rises 40 clocks (1.25 us) after en and falls with it.
+lna_wake is clocked at 32 MHz.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | 32 MHz clock |
+| rst_n | input | reset, asserted low asynchronously, released through a synchroniser |
+| wake | input | asynchronous request, synchronised inside |
+| en | output | to the LNA's en, follows wake, held low for at least four clocks after wake drops |
+| ready | output | rises 40 clocks (1.25 us) after en, falls with en |
 
 ## Operating conditions
 
-Supply 1.08 to 1.32 V, -20 to 85 C. The corners of every row:
+The LNA runs from 1.08 to 1.32 V over -20 to 85 C. The rows below are run at these corners, except where a row gives one value:
 
 $corners_text
-Off-core coils are lumped models at Q 10. **Emitter inductance is omitted**: no bond wire or package
-inductance is modelled at rfin or at the input device's emitter. **NF comes from .noise** at
-2.44 GHz: ngspice has no periodic noise analysis.
+bcs and wcs are the kit's best- and worst-case model sections. The tank and choke coils are off-core parts, modelled as lumped coils with a Q of 10, and the mixer
+input as its load. Emitter inductance is omitted: no bond wire or package inductance is modelled at
+rfin or at the input device's emitter. NF comes from .noise at 2.44 GHz, because ngspice has no
+periodic noise analysis.
 
 ## Results
 
-Every figure below is from **$label**. A source of 'extracted layout' means the drawn core
-(input devices, R_E, coupling capacitor, PTAT core and its error amplifier) was simulated from its
-extraction with the other blocks as schematic; 'schematic' means the whole circuit from schematic;
-'model' is the Verilog-A model fitted at that corner. Where a row was run on mismatch samples the
-range of all samples is given. Rows with one value ran once, with no corners.
+Every figure below is from the $label, which ended [join $verdicts { and }]. 'Extracted core' means that lna_core was simulated from its
+layout's extraction (Magic, capacitance only) with the base buffer, startup block and tank capacitor
+from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
+same extracted core. Where a row ran on mismatch samples, the range over all samples is given. A row with
+one value ran at one corner only, as its limits give.
 $rows_text
 ## Curves
 
-From `make sweeps` and `make plots` at tt (the run is named in each plot's table in build/sweeps):
+The curves are at tt. The model was fitted by its testbench at tt and swept by \`make sweeps\`, with
+the transistors' points beside it, and \`make plots\` drew them. $curves_run.
 
-![S11 and gain](plots/ac.png)
+!\[S11 and gain against frequency\](plots/ac.png)
 
-![IM3 and IIP3 against input power](plots/iip3_power.png)
+IM3 grows at 3 dB/dB and IIP3 holds over input power:
 
-![IIP3 against tone spacing](plots/iip3_spacing.png)
+!\[IM3 and IIP3 against input power\](plots/iip3_power.png)
 
-![IIP3 against gm R_E](plots/iip3_re.png)
+IIP3 against tone spacing, down to the lowest spacing at which the model's baseband fit holds:
 
-![wake current](plots/wake.png)
+!\[IIP3 against tone spacing\](plots/iip3_spacing.png)
 
-![layout of the core](lna_core_layout.png)
+IIP3 against gm R_E, with the transistors' points from the schematic R_E sweep:
+
+!\[IIP3 against gm R_E\](plots/iip3_re.png)
+
+!\[wake current against time\](plots/wake.png)
 "
 close $handle
 puts "datasheet: wrote [file join $root doc datasheet.md]"

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# The datasheet's curves as small PNGs, drawn by gnuplot from the tables of make sweeps:
-#   tclsh doc/plots.tcl build/sweeps doc/plots
-# ac.png (S11 and gain against frequency), iip3_power.png (IM3 against input power with its slope,
-# and IIP3), iip3_spacing.png, iip3_re.png and wake.png. Each table must be there; a missing one
-# fails the script.
+# Datasheet curves from the tables of make sweeps: tclsh doc/plots.tcl TABLES OUT
 
 lassign $argv tables out
 if {$tables eq "" || $out eq ""} {
@@ -23,20 +19,33 @@ proc table {name} {
 }
 
 proc lowest_spacing {} {
-    set handle [open [table fit.txt] r]
+    set handle [open [table fit_tt.txt] r]
     set text [read $handle]
     close $handle
     if {![regexp {lowest_spacing_mhz=([0-9.]+)} $text -> value]} {
-        puts stderr "plots: fit.txt gives no lowest_spacing_mhz"
+        puts stderr "plots: fit_tt.txt gives no lowest_spacing_mhz"
         exit 1
     }
     return $value
 }
 
+# the run that made the tables, named under every plot and in OUT/run.txt for the datasheet
+set handle [open [table run.txt] r]
+set run [string trim [read $handle]]
+close $handle
+if {$run eq ""} {
+    puts stderr "plots: run.txt is empty"
+    exit 1
+}
+set handle [open [file join $out run.txt] w]
+puts $handle "Drawn by doc/plots.tcl from the tables of: $run"
+close $handle
+
 proc draw {name script} {
-    global out
+    global out run
     set path [file normalize [file join $out $name]]
     set head "set terminal pngcairo size 640,420 font 'DejaVu Sans,9'\nset output '$path'\nset grid\nset key box opaque\n"
+    append head "set label 99 '[string map {' ''} $run]' at screen 0.01,0.015 font ',7' tc rgb 'gray40'\n"
     if {[catch {exec gnuplot << "$head$script\n" 2>@1} message]} {
         puts stderr "plots: gnuplot failed on $name: $message"
         exit 1
@@ -66,7 +75,7 @@ set ylabel 'lower IM3 product, input-referred (dBm)'
 set key top left
 f(x) = 3*(x + 40) + b
 b = -117
-fit f(x) '$power' using 1:(strcol(6) eq 'model' ? \$3 : 1/0) via b
+fit f(x) '$power' using 1:(strcol(6) eq 'model' && \$1 < -34 ? \$3 : 1/0) via b
 plot '$power' using 1:(strcol(6) eq 'model' ? \$3 : 1/0) with linespoints lw 2 title 'model', \
      '' using 1:(strcol(6) eq 'transistors' ? \$3 : 1/0) with points pt 7 ps 1.2 title 'transistors', \
      f(x) with lines dt 2 title '3 dB/dB'
@@ -81,18 +90,20 @@ unset multiplot
 set spacing [table spacing.dat]
 set lowest [lowest_spacing]
 draw iip3_spacing.png "
-set title 'IIP3 against tone spacing, upper tone at 2.44 GHz, tt'
+set title 'IIP3 against tone spacing, upper tone at 2.44 GHz, worse of -40 and -30 dBm per tone'
 set xlabel 'tone spacing (MHz)'
 set ylabel 'IIP3 (dBm)'
 set logscale x
-set xrange \[8:200\]
+set xrange \[10:200\]
 set yrange \[-6:4\]
+set key bottom left
+set object 1 rect from 80,graph 0 to 200,graph 1 fc rgb '#eeeeee' fs solid 0.5 behind
+set label 2 'lower tone out of band' at 90,graph 0.94
 set arrow 1 from $lowest,graph 0 to $lowest,graph 1 nohead dt 3 lc rgb 'gray40'
-set label 1 'lowest valid spacing of the fit' at $lowest,graph 0.06 offset 0.5,0
-plot '$spacing' using 1:2 with linespoints lw 2 title 'model, -40 dBm', \
-     '' using 1:3 with linespoints lw 2 title 'model, -30 dBm', \
-     '' using 1:4 with points pt 7 ps 1.2 title 'transistors, -40 dBm', \
-     '' using 1:5 with points pt 5 ps 1.2 title 'transistors, -30 dBm', \
+set label 1 'lowest valid spacing of the fit at tt' at $lowest,graph 0.06 offset 0.5,0
+worse(a, b) = a < b ? a : b
+plot for \[i = 1:3\] '$spacing' using 2:(strcol(1) eq word('tt slow fast', i) ? worse(\$5, \$6) : 1/0) with linespoints lw 2 lc i pt 7 title 'transistors, '.word('tt slow fast', i), \
+     for \[i = 1:3\] '' using 2:(strcol(1) eq word('tt slow fast', i) ? worse(\$3, \$4) : 1/0) with linespoints dt 2 lc i pt 6 title 'model, '.word('tt slow fast', i), \
      -3 with lines lc rgb 'red' dt 2 title 'limit'
 "
 

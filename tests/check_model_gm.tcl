@@ -1,11 +1,25 @@
 #!/usr/bin/env tclsh
-# Own check of the model's fitted baseband gm R_E: runs the model testbench at tt and fails unless
-# the figure lies within the gm_re row's limits (0.30 to 0.37, the specification's). The R_REF fault
-# planted by tests/faults/ref_unit_short.patch lowers V_REF and so the fitted gm R_E, and must fail it.
+# Own check of the model's fitted baseband gm R_E against the gm_re row's limits
 
-set low 0.30
-set high 0.37
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+# gm_re limits from the locked rows
+set handle [open [file join $root signoff lna.limits.toml] r]
+set limits [read $handle]
+close $handle
+set low ""
+set high ""
+foreach table [split [string map {"\[\[" "\x00"} $limits] "\x00"] {
+    if {[regexp -line {^name\s*=\s*"gm_re"\s*$} $table]} {
+        regexp -line {^min\s*=\s*([0-9.]+)\s*$} $table -> low
+        regexp -line {^max\s*=\s*([0-9.]+)\s*$} $table -> high
+    }
+}
+if {![string is double -strict $low] || ![string is double -strict $high]} {
+    puts "check-model-gm: signoff/lna.limits.toml gives no min and max of the gm_re row"
+    exit 1
+}
+
 set out [file join $root build model_gm]
 file delete -force $out
 cd $root

@@ -135,7 +135,8 @@ if {$keep} {
     spit [file join $out run.txt] "make sweeps on commit $commit, started $started\n"
 }
 
-# fits by the model testbench itself, one corner a job, and the re_sweep testbench at tt
+# fits by the model testbench itself, one corner a job, and the re_sweep testbench at tt, each
+# started from the project's root as signoff needs
 if {!$keep} {
     set config [file join $root signoff lna.toml]
     set jobs_list [file join $out fits.txt]
@@ -145,7 +146,7 @@ if {!$keep} {
     }
     lappend lines "re_sweep tt re_sweep"
     spit $jobs_list "[join $lines \n]\n"
-    set command "cd $out && xargs -P 4 -L 1 sh -c 'signoff sim $config \$0 --corner \$1 --out \$2 > \$2.txt 2>&1 || echo \"failed: \$2\"' < $jobs_list"
+    set command "cd $root && xargs -P 4 -L 1 sh -c 'signoff sim $config \$0 --corner \$1 --out $out/\$2 > $out/\$2.txt 2>&1 || echo \"failed: \$2\"' < $jobs_list"
     if {[catch {exec sh -c $command 2>@1} text] || [string match *failed:* $text]} {
         fail "a testbench did not run ($text); see its .txt in $out"
     }

@@ -36,12 +36,12 @@ with estimated wire loads, and the two coils and the mixer load are models of pa
 
 ## Results
 
-The datasheet is typed out by `make datasheet` into doc/datasheet.md from a whole run's values; it and its
-plots are not made yet (see `signoff/pending`). Rows marked 'run of 6dbd80c' come from `.ci/run` on a clean
-clone of that commit; the others from the run named below.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at tt, slow and fast with its source
+and the run that made it, and the curves of IIP3 against input power, tone spacing and gm R_E. It is
+typed out by `make datasheet` from a whole run's values.
 
 Every figure below comes from `signoff run` in `make check`, run by `.ci/run` on a clean clone of commit
-099eaa2, whose circuits, layout script and testbenches are those of this commit. In both configurations
+f652594, whose circuits, layout script and testbenches are those of this commit. In both configurations
 lna_core is the netlist extracted from its layout (Magic, capacitance only), and the base buffer, startup
 block and tank capacitor are simulated from their schematics. The R_E sweep alone runs on the core's
 schematic, as the specification's schematic sweep. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
@@ -68,19 +68,20 @@ Per-corner values are in `build/signoff/lna/spec/values.csv` after a run.
 | wake with 10 mismatch samples (own row) | 1 us or less | 0.20 to 0.50 us | 0.54 to 0.56 us | 0.18 to 0.52 us | met |
 | wake after en low for 125 ns (own row) | 1 us or less | 0.26 us | 0.55 us | 0.22 us | met |
 | PTAT loop on the extracted core alone (lna_core) | 45 deg or more | 64.0 deg | 69.5 deg | 61.9 deg | met |
-| model IIP3 against transistors (from the model, run of 6dbd80c) | 3 dB or less | 1.76 dB | 0.73 dB | 1.55 dB | met |
-| whole circuit woken by lna_wake in d_cosim, wake to ready (run of 6dbd80c) | 1.25 to 1.41 us | 1.392 us | 1.392 us | 1.392 us | met |
-| lna_wake testbench failures, unknown outputs after reset (Icarus, run of 6dbd80c) | 0 | 0, 0 | | | met |
-| lna_wake flow: setup and hold slack at slow and fast, 5% derate, route violations (run of 6dbd80c) | 0 ns or more, 0 | 22.40, 0.419 ns (slow); 22.88, 0.146 ns (fast); 0 | | | met |
+| model IIP3 against transistors (from the model) | 3 dB or less | 1.76 dB | 0.73 dB | 1.55 dB | met |
+| whole circuit woken by lna_wake in d_cosim, wake to ready | 1.25 to 1.41 us | 1.392 us | 1.392 us | 1.392 us | met |
+| lna_wake testbench failures, unknown outputs after reset (Icarus) | 0 | 0, 0 | | | met |
+| lna_wake flow: setup and hold slack at slow and fast, 5% derate, route violations | 0 ns or more, 0 | 22.40, 0.419 ns (slow); 22.88, 0.146 ns (fast); 0 | | | met |
 | IIP3, stretch | +1 dBm or more | +0.20 dBm | -1.30 dBm | +0.69 dBm | missed |
 | power-down current at fast, stretch | 100 nA or less | | | 554 nA | missed |
 
 signoff/lna_core.toml ends SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, an LVS match,
-1277 fF of extracted wiring, and the PTAT loop row at every corner. At 6dbd80c both configurations end SIGNOFF PASS, with the datasheet and the model's sweeps still listed in
-`signoff/pending`, which CI prints together with the
-stretch rows that are missed and the cases found at the crossings (doc/crossings.md). In the same run the
-IM3 product that sets the IIP3 grew 2.9 to 3.0 dB/dB between the two levels, and the base moved by under 0.01 mV across the
-window. The whole of `.ci/run` took 7.5 minutes on 8 cores at 099eaa2; with the model, the co-simulated function testbench and the flow, the whole of `.ci/run` took 39 minutes at 6dbd80c (its spec check 24 minutes, its faults 10), over the 30-minute aim.
+1277 fF of extracted wiring, and the PTAT loop row at every corner. Both configurations end SIGNOFF PASS.
+`signoff/pending`, which CI prints, lists the stretch rows that are missed and the cases found at the
+crossings (doc/crossings.md). In the same run the IM3 product that sets the IIP3 grew 2.94, 2.97 and 2.99
+dB/dB between the two levels at tt, slow and fast, and the base moved by under 0.01 mV across the window.
+The whole of `.ci/run` took 39 minutes on 8 cores (its spec check 25 minutes, its faults 12), over the
+30-minute aim.
 
 ## Layout
 

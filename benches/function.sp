@@ -36,7 +36,9 @@ save vdd rfin rfout en wake ready
 * lna_wake raises ready at about 1.54 us. With ready near 1.48 us a stop time of 1.56 us once failed at
 * tt with 'timestep too small' on the last point, in the startup block's supply-good npn; the run
 * stops 10 ns after the window.
-tran 10p 1.62u 0 20p
+* The step is capped at 1 ns, not at 20 ps: the truncation-error control (trtol=1) keeps it short once
+* the tone runs, and the run takes half the time. Gains moved by 0.002 dB or less at tt, slow and fast.
+tran 10p 1.62u 0 1n
 let half = v(vdd)[0]/2
 
 * If ready never rises, every figure below fails with it and the run is void.

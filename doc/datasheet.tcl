@@ -240,6 +240,118 @@ foreach corner $corner_rows {
 # the curves' run, written by doc/plots.tcl
 set curves_run [string trim [slurp [file join $root doc plots run.txt]]]
 
+# rows of a sweep table beside the plots, each a list of its fields
+proc sweep_rows {name fields} {
+    global root
+    set path [file join $root doc plots $name]
+    set rows {}
+    foreach line [split [string trim [slurp $path]] "\n"] {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != $fields} {
+            fail "$path: cannot read '$line'"
+        }
+        lappend rows $line
+    }
+    if {$rows eq ""} {
+        fail "$path holds no rows"
+    }
+    return $rows
+}
+
+# the worse of two levels, or NaN
+proc worse {a b} {
+    if {$a eq "NaN" || $b eq "NaN"} {
+        return NaN
+    }
+    return [expr {min($a, $b)}]
+}
+
+# the least of values that may hold NaN, with the count of NaN
+proc least {values} {
+    set numbers [lsearch -all -inline -not -exact $values NaN]
+    if {$numbers eq ""} {
+        return "void"
+    }
+    set text "[format %.2f [tcl::mathfunc::min {*}$numbers]] dBm"
+    if {[llength $numbers] < [llength $values]} {
+        append text " ([expr {[llength $values] - [llength $numbers]}] void)"
+    }
+    return $text
+}
+
+# IIP3 over tone spacing: the worst in band (to 80 MHz) and at 160 MHz, each corner, against the
+# iip3 row's limit
+set iip3_min ""
+foreach spec [lindex [tables [file join $root signoff lna.toml]] 0] {
+    if {[dict get $spec name] eq "iip3"} {
+        set iip3_min [dict get $spec min]
+    }
+}
+if {$iip3_min eq ""} {
+    fail "signoff/lna.toml gives no iip3 row"
+}
+set in_band_below {}
+set out_of_band_below {}
+set spacing_text "| corner | transistors, worst in band | transistors, 160 MHz | model, worst in band | model, 160 MHz |\n|---|---|---|---|---|\n"
+foreach corner {tt slow fast} {
+    set band_t {}
+    set band_m {}
+    set out_t NaN
+    set out_m NaN
+    set found 0
+    foreach row [sweep_rows spacing.dat 8] {
+        lassign $row where spacing model_quiet model_loud quiet loud
+        if {$where ne $corner} {
+            continue
+        }
+        incr found
+        set model [worse $model_quiet $model_loud]
+        set transistors [worse $quiet $loud]
+        if {$spacing > 80.5} {
+            set out_t $transistors
+            set out_m $model
+        } else {
+            lappend band_t $transistors
+            if {$model ne "NaN"} {
+                lappend band_m $model
+            }
+        }
+    }
+    if {$found == 0} {
+        fail "spacing.dat has no rows at $corner"
+    }
+    append spacing_text "| $corner | [least $band_t] | [least [list $out_t]] | [least $band_m] | [least [list $out_m]] |\n"
+    if {$out_t ne "NaN" && $out_t < $iip3_min} {
+        lappend out_of_band_below $corner
+    }
+    if {[lsearch -exact $band_t NaN] < 0 && [tcl::mathfunc::min {*}$band_t] < $iip3_min} {
+        lappend in_band_below $corner
+    }
+}
+set spacing_words ""
+foreach {list words} [list $in_band_below "in band" $out_of_band_below "at 160 MHz"] {
+    if {$list ne ""} {
+        append spacing_words "The transistors' IIP3 $words falls below the iip3 row's $iip3_min dBm at [join $list { and }]. "
+    } else {
+        append spacing_words "The transistors' IIP3 $words holds $iip3_min dBm or more at every corner. "
+    }
+}
+
+# IIP3 of the transistors over input power at tt
+set levels {}
+foreach row [sweep_rows power.dat 6] {
+    lassign $row tone iip3 low high drift source
+    if {$source eq "transistors"} {
+        lappend levels [list $tone $iip3]
+    }
+}
+set levels [lsort -real -index 0 $levels]
+set iip3s [lmap level $levels {lindex $level 1}]
+set power_text [format "From %.0f to %.0f dBm per tone at tt, the transistors' IIP3 runs from %.2f to %.2f dBm." \
+    [lindex $levels 0 0] [lindex $levels end 0] [tcl::mathfunc::min {*}$iip3s] [tcl::mathfunc::max {*}$iip3s]]
+
 set handle [open [file join $root doc datasheet.md] w]
 puts $handle "<!-- Typed out by doc/datasheet.tcl from a whole signoff run's values; do not edit by hand. -->
 
@@ -323,20 +435,28 @@ one value ran at one corner only, as its limits give.
 $rows_text
 ## Curves
 
-The curves are at tt. The model was fitted by its testbench at tt and swept by \`make sweeps\`, with
-the transistors' points beside it, and \`make plots\` drew them. $curves_run.
+The tables and curves below come from \`make sweeps\` and \`make plots\`. The model was fitted by its
+testbench at each corner and driven with the same tones, levels and window as the transistors. The sweeps
+of input power and gm R_E are at tt. $curves_run.
 
 !\[S11 and gain against frequency\](plots/ac.png)
 
-IM3 grows at 3 dB/dB and IIP3 holds over input power:
+IM3 grows at 3 dB/dB at the levels of the iip3 row and departs from that slope at the loudest levels.
+$power_text
 
 !\[IM3 and IIP3 against input power\](plots/iip3_power.png)
 
-IIP3 against tone spacing, down to the lowest spacing at which the model's baseband fit holds:
+IIP3 falls as the tones move apart beyond 20 MHz. The band is 2.40 to 2.48 GHz, so 80 MHz is the widest pair in band,
+and at 160 MHz the lower tone is out of band at 2.28 GHz. The figure is the worse of -40 and -30 dBm per
+tone, as in the iip3 row, over 13.3, 20, 40 and 80 MHz in band. The model runs only at or above its
+fit's lowest valid spacing at that corner.
+
+$spacing_text
+$spacing_words
 
 !\[IIP3 against tone spacing\](plots/iip3_spacing.png)
 
-IIP3 against gm R_E, with the transistors' points from the schematic R_E sweep:
+IIP3 against gm R_E at -30 dBm per tone, with the transistors' points from the schematic R_E sweep:
 
 !\[IIP3 against gm R_E\](plots/iip3_re.png)
 

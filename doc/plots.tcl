@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Datasheet curves from the tables of make sweeps: tclsh doc/plots.tcl TABLES OUT
+# Datasheet curves and tables from make sweeps: tclsh doc/plots.tcl TABLES OUT
 
 lassign $argv tables out
 if {$tables eq "" || $out eq ""} {
@@ -41,11 +41,22 @@ set handle [open [file join $out run.txt] w]
 puts $handle "Drawn by doc/plots.tcl from the tables of: $run"
 close $handle
 
+# the tables go beside the plots, for the datasheet
+foreach name {spacing.dat power.dat re.dat} {
+    set handle [open [table $name] r]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $out $name] w]
+    puts -nonewline $handle "# written by benches/sweeps.tcl and copied by doc/plots.tcl; run: $run\n$text"
+    close $handle
+}
+
 proc draw {name script} {
     global out run
     set path [file normalize [file join $out $name]]
-    set head "set terminal pngcairo size 640,420 font 'DejaVu Sans,9'\nset output '$path'\nset grid\nset key box opaque\n"
-    append head "set label 99 '[string map {' ''} $run]' at screen 0.01,0.015 font ',7' tc rgb 'gray40'\n"
+    set head "set terminal pngcairo size 640,440 font 'DejaVu Sans,9'\nset output '$path'\nset grid\nset key box opaque\n"
+    # the run's name goes under the x label
+    append head "set bmargin 4.5\nset label 99 '[string map {' ''} $run]' at screen 0.01,0.015 font ',7' tc rgb 'gray40'\n"
     if {[catch {exec gnuplot << "$head$script\n" 2>@1} message]} {
         puts stderr "plots: gnuplot failed on $name: $message"
         exit 1
@@ -73,6 +84,8 @@ set multiplot layout 1,2 title 'Two tones at 2.40 and 2.44 GHz, tt'
 set xlabel 'input power per tone (dBm)'
 set ylabel 'lower IM3 product, input-referred (dBm)'
 set key top left
+set fit quiet
+set fit logfile '/dev/null'
 f(x) = 3*(x + 40) + b
 b = -117
 fit f(x) '$power' using 1:(strcol(6) eq 'model' && \$1 < -34 ? \$3 : 1/0) via b
@@ -96,11 +109,11 @@ set ylabel 'IIP3 (dBm)'
 set logscale x
 set xrange \[10:200\]
 set yrange \[-6:4\]
-set key bottom left
+set key top right
 set object 1 rect from 80,graph 0 to 200,graph 1 fc rgb '#eeeeee' fs solid 0.5 behind
-set label 2 'lower tone out of band' at 90,graph 0.94
+set label 2 'lower tone out of band' at 84,graph 0.04
 set arrow 1 from $lowest,graph 0 to $lowest,graph 1 nohead dt 3 lc rgb 'gray40'
-set label 1 'lowest valid spacing of the fit at tt' at $lowest,graph 0.06 offset 0.5,0
+set label 1 'lowest valid spacing of the fit at tt' at $lowest,graph 0.94 offset 0.5,0
 worse(a, b) = a < b ? a : b
 plot for \[i = 1:3\] '$spacing' using 2:(strcol(1) eq word('tt slow fast', i) ? worse(\$5, \$6) : 1/0) with linespoints lw 2 lc i pt 7 title 'transistors, '.word('tt slow fast', i), \
      for \[i = 1:3\] '' using 2:(strcol(1) eq word('tt slow fast', i) ? worse(\$3, \$4) : 1/0) with linespoints dt 2 lc i pt 6 title 'model, '.word('tt slow fast', i), \

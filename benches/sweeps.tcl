@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Datasheet sweeps of the model at tt, with the transistors' points beside them (make sweeps)
+# Datasheet sweeps of the model and the transistors: IIP3 against tone spacing, input power and gm R_E (make sweeps)
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

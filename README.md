@@ -41,9 +41,7 @@ and the run that made it, and the curves of IIP3 against input power, tone spaci
 typed out by `make datasheet` from a whole run's values.
 
 Every figure below comes from `signoff run` in `make check`, run by `.ci/run` on a clean clone of commit
-f652594, whose circuits and layout script are those of this commit. Its testbenches differ only in the
-function testbench's step cap, now 1 ns in place of 20 ps, which moved its gains by 0.002 dB or less at
-tt, slow and fast (signoff sim on this session's tree) and halves its time. In both configurations
+4637262, whose circuits, layout script and testbenches are those of this commit. In both configurations
 lna_core is the netlist extracted from its layout (Magic, capacitance only), and the base buffer, startup
 block and tank capacitor are simulated from their schematics. The R_E sweep alone runs on the core's
 schematic, as the specification's schematic sweep. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
@@ -82,8 +80,9 @@ signoff/lna_core.toml ends SIGNOFF PASS in the same run: zero DRC errors in the 
 `signoff/pending`, which CI prints, lists the stretch rows that are missed and the cases found at the
 crossings (doc/crossings.md). In the same run the IM3 product that sets the IIP3 grew 2.94, 2.97 and 2.99
 dB/dB between the two levels at tt, slow and fast, and the base moved by under 0.01 mV across the window.
-The whole of `.ci/run` took 39 minutes on 8 cores (its spec check 25 minutes, its faults 12), over the
-30-minute aim.
+The whole of `.ci/run` took 35 minutes on 8 cores (its spec check 22 minutes, its faults 12), over the
+30-minute aim. The function testbench's step is capped at 1 ns, in place of 20 ps at f652594, which
+halved its time and moved its gains by 0.002 dB or less.
 
 `make sweeps` on commit 1ea275e ran the two-tone test over tone spacing at every corner and over input
 power and gm R_E at tt, on the model and on the transistors (41 minutes). Over the in-band spacings of

@@ -101,6 +101,7 @@ plots:
 # doc/datasheet.md typed out from a whole signoff run's values (make signoff first, or FROM=a clone
 # that .ci/run ran in) and the curves of make plots
 datasheet:
+	echo 'package require json' | tclsh >/dev/null 2>&1 || { apt-get update && apt-get install -y tcllib; }
 	tclsh doc/datasheet.tcl $(if $(FROM),-from $(FROM))
 
 pending:

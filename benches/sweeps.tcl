@@ -102,16 +102,22 @@ proc add_run {name text corner} {
 set two_tone::drift_limit_mv 1.0
 proc measured {name spacing} {
     global out carrier
-    set folder [file join $out runs $name]
-    set two_tone::tone_low [expr {$carrier - $spacing}]
+    if {[catch {levels [file join $out runs $name] run [expr {$carrier - $spacing}] [window $spacing]} values]} {
+        puts stderr "sweeps: $name: $values"
+        return {}
+    }
+    return $values
+}
+
+# tone, IIP3, both IM3 products and drift at the quiet and then the loud level of the files PREFIX_*
+proc levels {folder prefix low window} {
+    global carrier
+    set two_tone::tone_low $low
     set two_tone::tone_high $carrier
-    set two_tone::window [window $spacing]
+    set two_tone::window $window
     set values {}
     foreach level {quiet loud} {
-        if {[catch {two_tone::measure $folder run_$level run} result]} {
-            puts stderr "sweeps: $name $level: $result"
-            return {}
-        }
+        set result [two_tone::measure $folder ${prefix}_$level $prefix]
         lappend values [dict get $result tone_dbm] [dict get $result iip3_dbm] \
             [dict get $result im3_low_dbm] [dict get $result im3_high_dbm] [dict get $result drift_mv]
     }
@@ -225,19 +231,6 @@ if {[catch {exec sh -c $command 2>@1} text] || [string match *failed:* $text]} {
 }
 
 # tables
-proc fitted_levels {folder} {
-    set two_tone::tone_low 2.40e9
-    set two_tone::tone_high 2.44e9
-    set two_tone::window ""
-    set values {}
-    foreach level {quiet loud} {
-        set result [two_tone::measure $folder two_tone_$level two_tone]
-        lappend values [dict get $result tone_dbm] [dict get $result iip3_dbm] \
-            [dict get $result im3_low_dbm] [dict get $result im3_high_dbm] [dict get $result drift_mv]
-    }
-    return $values
-}
-
 set table "# corner spacing_mhz model_quiet model_loud transistors_quiet transistors_loud (IIP3, dBm; -40 and -30 dBm per tone; NaN where not run or void), then the largest base drift of each across its window, mV\n"
 foreach corner $corners {
     foreach spacing $spacings {
@@ -246,7 +239,7 @@ foreach corner $corners {
         if {abs($spacing - 40e6) > 1} {
             set transistors [measured transistors_${corner}_spacing_$tag $spacing]
         } else {
-            set transistors [fitted_levels [dict get $fits $corner folder]]
+            set transistors [levels [dict get $fits $corner folder] two_tone 2.40e9 ""]
         }
         set row [list $corner $tag]
         set drifts {}
@@ -274,7 +267,7 @@ foreach quiet {50 40 30 20} {
         append table [format "%.3f %.3f %.3f %.3f %.4f model\n" $tone $iip3 $low $high $drift]
     }
 }
-foreach {tone iip3 low high drift} [concat [fitted_levels [dict get $fits tt folder]] [measured transistors_power_35 40e6]] {
+foreach {tone iip3 low high drift} [concat [levels [dict get $fits tt folder] two_tone 2.40e9 ""] [measured transistors_power_35 40e6]] {
     append table [format "%.3f %.3f %.3f %.3f %.4f transistors\n" $tone $iip3 $low $high $drift]
 }
 spit [file join $out power.dat] $table

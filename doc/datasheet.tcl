@@ -8,6 +8,18 @@ proc fail {message} {
     exit 1
 }
 
+package require json
+source [file join $root benches limits.tcl]
+
+# tables of a configuration, or a failure
+proc tables {path} {
+    global root
+    if {[catch {limits::tables $root $path} result]} {
+        fail $result
+    }
+    return $result
+}
+
 proc slurp {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
@@ -33,55 +45,6 @@ if {$label eq ""} {
     }
     set finished [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set label "signoff run on commit $commit, finished $finished"
-}
-
-# [[spec]] and [[corner]] tables of a configuration and the files it includes, as lists of dicts
-proc tables {path} {
-    global root
-    set specs {}
-    set corners {}
-    set current ""
-    set record {}
-    set lines [split [slurp $path] "\n"]
-    lappend lines {[[end]]}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> table]} {
-            if {$current eq "spec"} {
-                lappend specs $record
-            } elseif {$current eq "corner"} {
-                lappend corners $record
-            }
-            set current $table
-            set record {}
-            continue
-        }
-        if {![regexp {^([a-z_0-9]+)\s*=\s*(.*)$} $line -> key value]} {
-            fail "$path: cannot read '$line'"
-        }
-        if {$current eq "" && $key eq "include"} {
-            lassign [tables [file join $root [string trim $value {"}]]] more_specs more_corners
-            set specs [concat $specs $more_specs]
-            set corners [concat $corners $more_corners]
-            continue
-        }
-        if {$current ni {spec corner}} {
-            continue
-        }
-        if {[regexp {^"(.*)"$} $value -> text]} {
-            set value $text
-        } elseif {[regexp {^\[(.*)\]$} $value -> items]} {
-            set value [lmap item [split $items ,] {string trim [string trim $item] {"}}]
-        } elseif {[regexp {^\{.*\}$} $value]} {
-        } elseif {![string is double -strict $value] && $value ni {true false}} {
-            fail "$path: cannot read the value of '$line'"
-        }
-        dict set record $key $value
-    }
-    return [list $specs $corners]
 }
 
 # values.csv rows: row,where,value,unit,netlist
@@ -148,7 +111,7 @@ proc drawn_source {name} {
 
 # Where a row's figure comes from. signoff labels a row 'schematic' while any block of it is
 # simulated from its schematic; the run's own lna_core netlist says whether the core was extracted.
-proc source_words {figure drawn config} {
+proc source_words {figure drawn} {
     switch -glob -- $figure {
         model.* { return "model against transistors ($drawn)" }
         logic.* - reset.* { return "RTL in Icarus" }
@@ -159,25 +122,25 @@ proc source_words {figure drawn config} {
     }
 }
 
-# met or missed, from every value of the row against its limits
-proc status {spec entries} {
-    set missed 0
-    foreach entry $entries {
-        set value [lindex $entry 1]
-        if {![string is double -strict $value]} {
-            return "unread"
+# signoff's verdict on each row of a run, from its report: a binding row's item, or a stretch row's note
+proc verdicts {name} {
+    global tree
+    set path [file join $tree build signoff $name report.json]
+    if {[catch {::json::json2dict [slurp $path]} report]} {
+        fail "cannot read $path: $report"
+    }
+    set spec [dict get $report checks spec]
+    set result {}
+    foreach item [dict get $spec items] {
+        set words [dict get {pass met fail "not met"} [dict get $item status]]
+        dict set result [dict get $item name] $words
+    }
+    foreach note [dict get $spec notes] {
+        if {[regexp {^stretch row (\S+), (met|missed)} $note -> row words]} {
+            dict set result $row "$words (stretch)"
         }
-        if {([dict exists $spec min] && $value < [dict get $spec min]) || ([dict exists $spec max] && $value > [dict get $spec max])} {
-            set missed 1
-        }
     }
-    if {!$missed} {
-        return met
-    }
-    if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
-        return "missed (stretch)"
-    }
-    return "not met"
+    return [list [dict get $report verdict] $result]
 }
 
 set configurations {
@@ -189,10 +152,8 @@ set rows_text ""
 set corner_rows {}
 set verdicts {}
 foreach {name config words} $configurations {
-    if {![regexp {"verdict":\s*"(\w+)"} [slurp [file join $tree build signoff $name report.json]] -> verdict]} {
-        fail "the report of $name gives no verdict"
-    }
-    lappend verdicts "SIGNOFF $verdict on $config"
+    lassign [verdicts $name] overall verdict
+    lappend verdicts "SIGNOFF $overall on $config"
     lassign [tables [file join $root $config]] specs corners
     if {$corner_rows eq ""} {
         set corner_rows $corners
@@ -203,6 +164,9 @@ foreach {name config words} $configurations {
     append rows_text "| row | what | limit | tt | slow | fast | status | source |\n|---|---|---|---|---|---|---|---|\n"
     foreach spec $specs {
         set row [dict get $spec name]
+        if {![dict exists $verdict $row]} {
+            fail "the report of $name gives no verdict on $row"
+        }
         if {![dict exists $found $row]} {
             fail "the run reported no value of $row in [file join $tree build signoff $name spec values.csv]"
         }
@@ -223,7 +187,7 @@ foreach {name config words} $configurations {
         if {[dict exists $spec samples]} {
             append what " ([dict get $spec samples] mismatch samples)"
         }
-        append rows_text "| $row | $what | [limits $spec] | [join $cells { | }] | [status $spec $entries] | [source_words [dict get $spec figure] $drawn $name] |\n"
+        append rows_text "| $row | $what | [limits $spec] | [join $cells { | }] | [dict get $verdict $row] | [source_words [dict get $spec figure] $drawn] |\n"
     }
 }
 
@@ -283,14 +247,8 @@ proc least {values} {
 
 # IIP3 over tone spacing: the worst in band (to 80 MHz) and at 160 MHz, each corner, against the
 # iip3 row's limit
-set iip3_min ""
-foreach spec [lindex [tables [file join $root signoff lna.toml]] 0] {
-    if {[dict get $spec name] eq "iip3"} {
-        set iip3_min [dict get $spec min]
-    }
-}
-if {$iip3_min eq ""} {
-    fail "signoff/lna.toml gives no iip3 row"
+if {[catch {dict get [limits::row $root [file join $root signoff lna.toml] iip3] min} iip3_min]} {
+    fail "signoff/lna.toml gives no minimum of the iip3 row: $iip3_min"
 }
 set in_band_below {}
 set out_of_band_below {}

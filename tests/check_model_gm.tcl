@@ -4,21 +4,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # gm_re limits from the locked rows
-set handle [open [file join $root signoff lna.limits.toml] r]
-set limits [read $handle]
-close $handle
-set low ""
-set high ""
-foreach table [split [string map {"\[\[" "\x00"} $limits] "\x00"] {
-    if {[regexp -line {^name\s*=\s*"gm_re"\s*$} $table]} {
-        regexp -line {^min\s*=\s*([0-9.]+)\s*$} $table -> low
-        regexp -line {^max\s*=\s*([0-9.]+)\s*$} $table -> high
-    }
-}
-if {![string is double -strict $low] || ![string is double -strict $high]} {
+source [file join $root benches limits.tcl]
+if {[catch {limits::row $root [file join $root signoff lna.limits.toml] gm_re} row]
+    || ![dict exists $row min] || ![dict exists $row max]} {
     puts "check-model-gm: signoff/lna.limits.toml gives no min and max of the gm_re row"
     exit 1
 }
+set low [dict get $row min]
+set high [dict get $row max]
 
 set out [file join $root build model_gm]
 file delete -force $out

@@ -148,7 +148,7 @@ is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 | `layout/` | `lna_core.py` (the drawn core), `png.py` (its picture), `check_rules.py` (LU.b and wide-line spacing) |
 | `rtl/` | `lna_wake.sv`, the wake sequencer |
 | `model/` | `lna.va`, the Verilog-A model of the LNA, compiled by OpenVAF |
-| `benches/` | plain ngspice testbenches, one a figure group; `model.tcl` fits the model at the corner (`model_fit.tcl`, with the decks `model_fit.sp`, `model_junction.sp`, `model_noise.sp`, `model_two_tone.sp`) and runs the same two-tone test on it and on the transistors; `sweeps.tcl` runs the datasheet sweeps; `lna_wake_tb.sv`, `lna_wake_reset_tb.sv` and `logic.tcl` are lna_wake's testbenches; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl`; `lna_wake_cosim.sv` gives lna_wake the single input and output vectors that the function testbench's d_cosim instance needs |
+| `benches/` | plain ngspice testbenches, one a figure group; `model.tcl` fits the model at the corner (`model_fit.tcl`, with the decks `model_fit.sp`, `model_junction.sp`, `model_noise.sp`, `model_two_tone.sp`) and runs the same two-tone test on it and on the transistors; `sweeps.tcl` runs the datasheet sweeps; `limits.tcl` reads the rows of a configuration for the datasheet and `make check-model-gm`; `lna_wake_tb.sv`, `lna_wake_reset_tb.sv` and `logic.tcl` are lna_wake's testbenches; `two_tone.tcl` is the IIP3 and base-drift measurement with `iip3.tcl` and `re_sweep.tcl` its front ends; `gm_re.tcl` and `re_sweep_run.tcl` run gm_re and re_sweep as signoff commands, with `command.tcl` and `netlist.tcl`; `lna_wake_cosim.sv` gives lna_wake the single input and output vectors that the function testbench's d_cosim instance needs |
 | `signoff/` | `lna.limits.toml` and `lna_core.limits.toml` (the locked rows and corners), `lna.toml` (the whole LNA), `lna_core.toml` (the drawn core alone), `pending` |
 | `flow/` | the ORFS configuration of lna_wake (`config.mk`, `constraint.sdc` and the step scripts it names) and `run.tcl`, which runs it and reports the flow's figures |
 | `crossings/` | the crossing corners, a configuration for `make crossings` only |

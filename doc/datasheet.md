@@ -77,7 +77,7 @@ periodic noise analysis.
 
 ## Results
 
-Every figure below is from the signoff run on commit 4637262, finished 2026-12-24 19:19 UTC, which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml. 'Extracted core' means that lna_core was simulated from its
+Every figure below is from the signoff run on commit ff16e50, finished 2026-12-24 19:58 UTC, which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml. 'Extracted core' means that lna_core was simulated from its
 layout's extraction (Magic, capacitance only) with the base buffer, startup block and tank capacitor
 from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
 same extracted core. Where a row ran on mismatch samples, the range over all samples is given. A row with

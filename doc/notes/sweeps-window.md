@@ -14,7 +14,9 @@ the tones and the ac points were written with six digits, so the lower tone sat 
 was not found at the IM3 frequency; they are now written with ten. The model's power points at -25 dBm
 per tone and louder failed the testbenches' 0.05 mV base-drift check (0.06 and 0.17 mV), because the
 rectified junction current moves the model's loop node. The sweeps now keep such points with their
-drift in the tables, up to 1 mV, and the testbenches keep their 0.05 mV. The run of make sweeps on
+drift in the tables, up to 1 mV, and the testbenches keep their 0.05 mV. A first try at e384e91 stopped at once, because it
+started the fits from build/sweeps, where signoff finds no configuration; they now start from the
+project's root. The run of make sweeps on
 commit 1ea275e (17:25 to 18:06 UTC) then ran every point, the spacing points at every corner. The
 model's loop node moved by up to 0.35 mV at -14 dBm per tone there. The slow corner's out-of-band pair
 at 160 MHz reads -4.04 dBm, under -3 dBm, while its in-band pairs hold -2.58 dBm or more (doc/datasheet.md).

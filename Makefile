@@ -3,13 +3,15 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: all typical check test-measurement test-rules rules signoff pending lock clean build/ptat_core.spice layout layout-png crossings logic flow cosim check-model-gm sweeps plots datasheet
 
 all: typical
 
-# the main figures at tt
-typical:
+# the main figures at tt, on the extracted core
+typical: layout
 	$(SIM) ac --corner tt
 	$(SIM) noise --corner tt
 	$(SIM) two_tone --corner tt
@@ -36,7 +38,7 @@ rules: layout
 	$(PYTHON_EXE) layout/check_rules.py build/layout/lna_core.gds
 
 # every configuration, whole; a FAIL or ERROR stops make
-signoff:
+signoff: layout cosim build/ptat_core.spice
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
@@ -47,12 +49,15 @@ build/ptat_core.spice: circuits/ptat_core.tcl
 	mkdir -p build
 	tclsh circuits/ptat_core.tcl $@
 
-# the drawn core from the kit's PCells; PYTHON_EXE is a Python with the klayout module
+# the drawn core from the kit's PCells, rebuilt by every target that simulates or checks it (half a
+# second); PYTHON_EXE is a Python with the klayout module
 # The kit's PCell library writes fixed-name modules into the temporary folder, so each build gets its
 # own: two fault copies building at once removed each other's files.
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE)
 
 layout:
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "layout: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a Python that has one (pip install klayout)" >&2; exit 1; }
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "layout: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	mkdir -p build/tmp
 	$(KLAYOUT_RUN) layout/lna_core.py
 
@@ -86,7 +91,7 @@ build/cosim/lna_wake_cosim.so: $(COSIM_SOURCES)
 	mv build/cosim/.so $@
 
 # the model's fitted baseband gm R_E at tt against the gm_re row's limits; the second R_REF fault runs it
-check-model-gm:
+check-model-gm: layout
 	tclsh tests/check_model_gm.tcl
 
 # datasheet sweeps at tt on the model with the transistors' points beside them, outside CI, into

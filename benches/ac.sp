@@ -28,10 +28,10 @@ meas ac gain_centre_db find gain_db at=2.44e9
 * open-circuit Z of the amplifier with its load, then S in 50 ohm
 alter rs 1e12
 alter iport1 acmag = 1
-ac dec 40 0.1g 20g
+ac dec 40 10meg 100g
 alter iport1 acmag = 0
 alter iport2 acmag = 1
-ac dec 40 0.1g 20g
+ac dec 40 10meg 100g
 let z11 = ac2.v(rfin)/50
 let z21 = ac2.v(rfout)/50
 let z12 = ac3.v(rfin)/50
@@ -45,5 +45,18 @@ let delta = s11*s22 - s12*s21
 let s11_conj = real(s11) - j(imag(s11))
 let mu = (1 - mag(s11)^2)/(mag(s22 - delta*s11_conj) + mag(s12*s21))
 meas ac mu_min min mu from=0.1e9 to=20e9
+
+* the whole sweep, with the wire inductances of the top level: least mu and where it falls
+let mu_wide_min = 1e9
+let mu_wide_min_ghz = 0
+let index = 0
+while index < length(mu)
+  if mu[index] < mu_wide_min
+    let mu_wide_min = mu[index]
+    let mu_wide_min_ghz = real(frequency[index])/1e9
+  end
+  let index = index + 1
+end
+print mu_wide_min mu_wide_min_ghz
 .endc
 .end

@@ -39,5 +39,23 @@ let i_in_ma = ic*1e3
 let vref_mv = v(xlna.vref)*1e3
 let offset_mv = (v(xlna.e) - v(xlna.vref))*1e3
 print i_in_ma vref_mv offset_mv re_ohm gm_re
+
+* collector current per emitter of each HBT group
+* gm_re.tcl fills in Qa and Qb, found by their collector nets, and each group's emitter count.
+let qa_ic = 0
+foreach qa xptat.xqa0
+  let qa_ic = qa_ic + @q.xlna.xcore.{$qa}.qnpn13g2[ic]
+end
+let qb_ic = 0
+foreach qb xptat.xqb0
+  let qb_ic = qb_ic + @q.xlna.xcore.{$qb}.qnpn13g2[ic]
+end
+let input_nx = 60
+let qa_nx = 12
+let qb_nx = 240
+let input_ua_per_nx = ic/input_nx*1e6
+let qa_ua_per_nx = qa_ic/qa_nx*1e6
+let qb_ua_per_nx = qb_ic/qb_nx*1e6
+print input_ua_per_nx qa_ua_per_nx qb_ua_per_nx
 .endc
 .end

@@ -59,13 +59,15 @@ if {[catch {
     exec openvaf [file join $root model lna.va] -o [file join $folder lna.osdi] 2>@1
 
     # block simulations: operating point, impedances, noise and wake
-    set devices [netlist::find [netlist::load $netlist] lna_core npn13g2 {c b e}]
+    set devices [netlist::find [netlist::load $netlist] lna_core npn13g2 {c * e}]
     set probed [file join $folder probed.spice]
     set probe [netlist::probe_emitters $netlist $probed lna_core $devices]
     set deck [file join $folder model_fit.sp]
     command::write_deck $deck [file join $here model_fit.sp] [command::setting HEADER] $probed
     set handle [open $deck r]
-    set text [string map [list v.xlna.xcore.vprobe v.xlna.xcore.$probe] [read $handle]]
+    # the input devices' own base, behind the core's base feed: xin.bi in the schematic, xin_bi when flat
+    set base [expr {[string first . [lindex $devices 0]] >= 0 ? "xin.bi" : "xin_bi"}]
+    set text [string map [list v.xlna.xcore.vprobe v.xlna.xcore.$probe v(xlna.b) v(xlna.xcore.$base)] [read $handle]]
     close $handle
     set handle [open $deck w]
     puts -nonewline $handle $text

@@ -81,7 +81,7 @@ proc netlist::load {path} {
 }
 
 # instance paths below TOP (xin.xq1, or x266 in a flat extraction) of every MODEL instance
-# whose first nodes are the ports of TOP named in WANTED
+# whose first nodes are the ports of TOP named in WANTED, where * stands for any node
 proc netlist::find {subckts top model wanted} {
     if {![dict exists $subckts $top]} {
         error "the netlist has no subcircuit $top"
@@ -91,7 +91,7 @@ proc netlist::find {subckts top model wanted} {
         dict set map $port $port
     }
     foreach port $wanted {
-        if {![dict exists $map $port]} {
+        if {$port ne "*" && ![dict exists $map $port]} {
             error "$top has no port $port"
         }
     }
@@ -114,7 +114,13 @@ proc netlist::walk {subckts cell map prefix model wanted depth} {
             lappend outer [expr {[dict exists $map $node] ? [dict get $map $node] : "$prefix$node"}]
         }
         if {$child eq $model} {
-            if {[lrange $outer 0 [expr {[llength $wanted] - 1}]] eq $wanted} {
+            set match 1
+            foreach node [lrange $outer 0 [expr {[llength $wanted] - 1}]] port $wanted {
+                if {$port ne "*" && $node ne $port} {
+                    set match 0
+                }
+            }
+            if {$match} {
                 lappend found $prefix$name
             }
         } elseif {[dict exists $subckts $child]} {

@@ -14,13 +14,14 @@ rs emf rfin 50
 * precharge switches, the precharge feed (off once the wake ends), logic, and the startup block's
 * starved inverter, none of which carries a bias current in the enabled state.
 * PTAT core: mirrors and reference copy, error amplifier, its tail and bias
-* base buffer: tail, input pair, loads, output device and cascode, their replica, pull-up mirror
+* base buffer: input followers and their feeds, tail, input pair, loads, output device and cascode,
+* their replica, pull-up mirror, cascode bias
 * startup: the detector's pgate copy
 * saturation.tcl replaces the list with the devices' instances in the netlist under test.
 .control
 op
 let least = 10
-foreach device xcore.xptat.xpa xcore.xptat.xpb xcore.xptat.xpref xcore.xptat.xm1 xcore.xptat.xm2 xcore.xptat.xml1 xcore.xptat.xml2 xcore.xptat.xptail xcore.xptat.xnb1 xcore.xptat.xnb2 xcore.xptat.xnt0 xcore.xptat.xnt1 xcore.xptat.xnt2 xbuf.xtail xbuf.xin1 xbuf.xin2 xbuf.xld1 xbuf.xld2 xbuf.xrepout xbuf.xrepcas xbuf.xpdiode xbuf.xpull xbuf.xout xbuf.xoutcas xstart.xpdetect
+foreach device xcore.xptat.xpa xcore.xptat.xpb xcore.xptat.xpref xcore.xptat.xm1 xcore.xptat.xm2 xcore.xptat.xml1 xcore.xptat.xml2 xcore.xptat.xptail xcore.xptat.xnb1 xcore.xptat.xnb2 xcore.xptat.xnt0 xcore.xptat.xnt1 xcore.xptat.xnt2 xbuf.xfeedin xbuf.xfeedref xbuf.xfollowin xbuf.xfollowref xbuf.xtail xbuf.xin1 xbuf.xin2 xbuf.xld1 xbuf.xld2 xbuf.xrepout xbuf.xrepcas xbuf.xpdiode xbuf.xpull xbuf.xout xbuf.xoutcas xbuf.xcasfeed xbuf.xcasbias xstart.xpdetect
   let margin = abs(@{$device}[vds]) - abs(@{$device}[vdss])
   echo "margin_mv $device" $&margin
   if margin < least

@@ -26,27 +26,46 @@ xsfast sense fast nin vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.
 xsprer vref pre nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xsfastr vref fast nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
+* input followers
+* Each lifts its input by one VSG, 0.20 V at fast and 0.39 V at slow, so the pair can run in weak
+* inversion and still keep its drains above the loads' VGS. The wells sit on the followers' own
+* sources, which track the gates, so a supply ramp is not coupled into the 210 kohm inputs.
+* half the tail's current
+xfeedin shiftin pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xfeedref shiftref pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+* 1000 um2 for offset, W/L 1000 for a low shift at slow
+xfollowin vss nin shiftin shiftin sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u
+xfollowref vss nref shiftref shiftref sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u
+
 * input stage
 xtail tail pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
-* 1000 um2 for offset. Body on the tail, not vdd: its gate-body capacitance to a
-* ramping vdd put mismatched steps on the two 210 kohm inputs.
-xin1 load nin tail tail sg13_lv_pmos w=200u l=5u ng=20 as=58p ad=58p ps=411.6u pd=411.6u
-xin2 stage nref tail tail sg13_lv_pmos w=200u l=5u ng=20 as=58p ad=58p ps=411.6u pd=411.6u
-* 0.27 V, under the pair's drain limit
-xld1 load load vss vss sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u
-xld2 stage load vss vss sg13_lv_nmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u
+* 1000 um2 for offset. W/L 160 puts the pair's VSG between the tail's headroom at slow and
+* the loads' VGS at fast. Body on the tail, not vdd, which would add body effect at slow.
+xin1 load shiftin tail tail sg13_lv_pmos w=400u l=2.5u ng=40 as=116p ad=116p ps=823.2u pd=823.2u
+xin2 stage shiftref tail tail sg13_lv_pmos w=400u l=2.5u ng=40 as=116p ad=116p ps=823.2u pd=823.2u
+* W/L 5, so the diode clears its own VDSsat at ff, 85 C
+xld1 load load vss vss sg13_lv_nmos w=70u l=14u ng=7 as=20.3p ad=20.3p ps=144.06u pd=144.06u
+xld2 stage load vss vss sg13_lv_nmos w=70u l=14u ng=7 as=20.3p ad=20.3p ps=144.06u pd=144.06u
+
+* cascode bias
+* A PMOS diode on ground, 0.51 to 0.65 V over the corners. The tail sits too high for the
+* cascode gates at ss, where pbias leaves the replica's cascode little room.
+* half the tail's current
+xcasfeed casbias pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xcasbias vss vss casbias casbias sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u
 
 * output stage
 * The pull-up mirrors a third-size copy of the output device whose gate sits on the load node,
-* so the stage balances at the load's VGS at every corner. Both are cascoded from the tail to
-* take the DIBL of the L = 2 um devices out of the match. The copy is drawn 0.2% wide, which
-* centres what is left (base current, PMOS mirror) between the slow and fast corners.
-xrepout repdrain load vss vss sg13_lv_nmos w=54.1u l=2u ng=6 as=15.69p ad=15.69p ps=111.7u pd=111.7u
-xrepcas pbias tail repdrain vss sg13_lv_nmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+* so the stage balances at the load's VGS at every corner. Both are cascoded to take the DIBL
+* of the L = 2 um devices out of the match. The copy is drawn 0.2% wide, which centres what is
+* left (base current, PMOS mirror) between the slow and fast corners. Their widths are set for the
+* load node of the W/L = 5 loads.
+xrepout repdrain load vss vss sg13_lv_nmos w=27.05u l=2u ng=3 as=7.845p ad=7.845p ps=55.85u pd=55.85u
+xrepcas pbias casbias repdrain vss sg13_lv_nmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
 xpull b pbias vdd vdd sg13_lv_pmos w=240u l=4u ng=24 as=69.6p ad=69.6p ps=493.9u pd=493.9u
-xout outdrain stage vss vss sg13_lv_nmos w=162u l=2u ng=18 as=46.98p ad=46.98p ps=334.4u pd=334.4u
-xoutcas b tail outdrain vss sg13_lv_nmos w=120u l=0.5u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
+xout outdrain stage vss vss sg13_lv_nmos w=81u l=2u ng=9 as=23.49p ad=23.49p ps=167.2u pd=167.2u
+xoutcas b casbias outdrain vss sg13_lv_nmos w=120u l=0.5u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
 * zero for the fast mode; at l = 5 um the fast loop crossed 6 MHz with 16 deg of margin at ff, 1.32 V, -20 C
 xrz stage zero vss rhigh w=0.5u l=3.3u
 xcc b zero cap_cmim w=64u l=64u

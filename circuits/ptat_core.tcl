@@ -56,7 +56,8 @@ chain rr $ref_units vref vss
 foreach block {
 {
 * error amplifier, Qb side on the diode half
-* 200 um2 each: the offset adds straight to delta-VBE. L = 10u keeps VGS near 0.38 V for the tail at ss.
+* 200 um2 each, because the offset adds straight to delta-VBE. At ss, -20 C the pair's VGS is
+* 0.54 V (0.29 V over VTH), and its drain sits at pgate, which leaves xm2 about 20 mV of margin.
 xm1 mirror nb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
 xm2 ea na tail vss sg13_lv_nmos w=20u l=10u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
 * unit density, so the mirror node sits at pgate's level

@@ -37,9 +37,8 @@ xkick pgate kickgate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.
 
 * supply good
 * The timer may start only when vdd exceeds 1.3 VBE, or on a slow supply ramp it runs before the buffer
-* can hold the base. It armed at 0.91 V (tt), 1.01 V (slow) and 0.80 V (fast) in the ramp testbench.
-* The divider is 13 equal rhigh units, so the ratio holds over corners, and the PMOS feeds it only
-* when enabled.
+* can hold the base. The divider is 13 equal rhigh units, so the ratio holds over corners, and the
+* PMOS feeds it only when enabled.
 xsgon sgtop pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsgt0 sgtop sgt1 vss rhigh w=0.5u l=9.4u
 xsgt1 sgt1 sgt2 vss rhigh w=0.5u l=9.4u

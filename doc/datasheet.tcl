@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# doc/datasheet.md from a whole signoff run: tclsh doc/datasheet.tcl [-from TREE] [RUN_LABEL]
+# doc/datasheet.md and the README's headline table from a whole signoff run:
+# tclsh doc/datasheet.tcl [-from TREE] [RUN_LABEL]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -65,14 +66,30 @@ proc values {path} {
     return $result
 }
 
+# A limit in words. A minimum of 0 beside a maximum only keeps a time, power, count or magnitude
+# from reading negative, so such a row is written as its maximum alone.
 proc limits {spec} {
     set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
-    if {[dict exists $spec min] && [dict exists $spec max]} {
-        return "[dict get $spec min] to [dict get $spec max]$unit"
-    } elseif {[dict exists $spec min]} {
-        return "at least [dict get $spec min]$unit"
-    } elseif {[dict exists $spec max]} {
-        return "at most [dict get $spec max]$unit"
+    set min -inf
+    set max inf
+    if {[dict exists $spec min]} {
+        set min [dict get $spec min]
+    }
+    if {[dict exists $spec max]} {
+        set max [dict get $spec max]
+    }
+    if {$max != Inf && $min == 0} {
+        set min -inf
+    }
+    if {$min != -Inf && $max != Inf} {
+        if {$min == $max} {
+            return "$min$unit"
+        }
+        return "$min to $max$unit"
+    } elseif {$min != -Inf} {
+        return "at least $min$unit"
+    } elseif {$max != Inf} {
+        return "at most $max$unit"
     }
     return ""
 }
@@ -132,7 +149,10 @@ proc verdicts {name} {
     set spec [dict get $report checks spec]
     set result {}
     foreach item [dict get $spec items] {
-        set words [dict get {pass met fail "not met"} [dict get $item status]]
+        set words [string map {pass met fail "not met"} [dict get $item status]]
+        if {[dict exists $item pending]} {
+            append words ", open"
+        }
         dict set result [dict get $item name] $words
     }
     foreach note [dict get $spec notes] {
@@ -143,10 +163,72 @@ proc verdicts {name} {
     return [list [dict get $report verdict] $result]
 }
 
-set configurations {
-    lna      signoff/lna.toml      "the whole LNA"
-    lna_core signoff/lna_core.toml "the drawn core alone"
+# corners that a row runs at
+proc row_corners {spec} {
+    if {[dict exists $spec corners]} {
+        return [dict get $spec corners]
+    }
+    return {tt slow fast}
 }
+
+# A row that repeats another's figure and limit at some of its corners, such as the function row
+# first shown at tt alone, is left out while both have the same verdict.
+proc repeats {spec specs verdict} {
+    set keys {figure min max unit samples stretch}
+    foreach other $specs {
+        if {[dict get $other name] eq [dict get $spec name]} {
+            continue
+        }
+        set same 1
+        foreach key $keys {
+            if {[dict exists $spec $key] != [dict exists $other $key]
+                || ([dict exists $spec $key] && [dict get $spec $key] ne [dict get $other $key])} {
+                set same 0
+            }
+        }
+        set fewer [row_corners $spec]
+        set more [row_corners $other]
+        foreach corner $fewer {
+            if {$corner ni $more} {
+                set same 0
+            }
+        }
+        if {!$same || [llength $fewer] >= [llength $more]} {
+            continue
+        }
+        if {[dict get $verdict [dict get $spec name]] eq [dict get $verdict [dict get $other name]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the whole LNA first, then the drawn core; the blocks not drawn yet give only their verdicts
+set configurations {
+    lna      signoff/lna.toml      "The whole LNA"
+    lna_core signoff/lna_core.toml "The drawn core alone"
+}
+set tabled [lmap {name config words} $configurations {set name}]
+set blocks {}
+foreach config [lsort [glob -directory [file join $root signoff] *.toml]] {
+    set name [file rootname [file tail $config]]
+    if {![string match *.limits $name] && $name ni $tabled} {
+        lappend blocks $name
+    }
+}
+
+# the README's headline rows, with their short names
+set headline_rows {
+    s11        "S11, worst 2.35 to 2.50 GHz"
+    gain       "gain into the mixer load, least 2.40 to 2.48 GHz"
+    nf         "NF at 2.44 GHz"
+    iip3       "IIP3, worse of -40 and -30 dBm per tone"
+    gm_re      "gm R_E, every mismatch sample"
+    wake       "wake, en to core current within 5%"
+    power      "supply power, enabled"
+    pd_current "power-down current, stretch"
+}
+set headline {}
 
 set rows_text ""
 set corner_rows {}
@@ -161,17 +243,20 @@ foreach {name config words} $configurations {
     set found [values [file join $tree build signoff $name spec values.csv]]
     set drawn [drawn_source $name]
     append rows_text "\n### $words (`$config`)\n\n"
-    append rows_text "| row | what | limit | tt | slow | fast | status | source |\n|---|---|---|---|---|---|---|---|\n"
+    append rows_text "| Row | What | Limit | tt | slow | fast | Status | Source |\n|---|---|---|---|---|---|---|---|\n"
     foreach spec $specs {
         set row [dict get $spec name]
         if {![dict exists $verdict $row]} {
             fail "the report of $name gives no verdict on $row"
         }
+        if {[repeats $spec $specs $verdict]} {
+            continue
+        }
         if {![dict exists $found $row]} {
             fail "the run reported no value of $row in [file join $tree build signoff $name spec values.csv]"
         }
         set entries [dict get $found $row]
-        set expected [expr {[dict exists $spec corners] ? [dict get $spec corners] : {tt slow fast}}]
+        set expected [row_corners $spec]
         set cells {}
         foreach corner {tt slow fast} {
             set text [cell $entries $corner]
@@ -179,6 +264,9 @@ foreach {name config words} $configurations {
                 fail "the run reported no value of $row at $corner"
             }
             lappend cells $text
+        }
+        if {$name eq "lna" && [dict exists $headline_rows $row]} {
+            dict set headline $row "| [dict get $headline_rows $row] | [limits $spec] | [join $cells { | }] | [dict get $verdict $row] |"
         }
         set what [expr {[dict exists $spec about] ? [dict get $spec about] : ""}]
         if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true" && ![string match -nocase *stretch* $what]} {
@@ -191,7 +279,25 @@ foreach {name config words} $configurations {
     }
 }
 
-set corners_text "| corner | process | supply | temperature | rsil | MIM cap | HBT |\n|---|---|---|---|---|---|---|\n"
+# verdicts of the configurations of blocks not drawn yet, whose rows stand open in signoff/pending
+set block_verdicts {}
+foreach name $blocks {
+    set config signoff/$name.toml
+    if {[file exists [file join $tree build signoff $name report.json]]} {
+        lappend block_verdicts "SIGNOFF [lindex [verdicts $name] 0] on $config"
+    } else {
+        lappend block_verdicts "$config was not run"
+    }
+}
+set blocks_text ""
+if {$blocks ne ""} {
+    set names [expr {[llength $blocks] > 1 ? "[join [lrange $blocks 0 end-1] {, }] and [lindex $blocks end]" : $blocks}]
+    set blocks_text "\nThe blocks $names are not drawn yet.\
+ Each has a configuration of its own whose rows judge its extracted layout and stand open in\
+ signoff/pending until it is drawn. In the same run: [join $block_verdicts {, }].\n"
+}
+
+set corners_text "| Corner | Process | Supply | Temperature | rsil | MIM cap | HBT |\n|---|---|---|---|---|---|---|\n"
 foreach corner $corner_rows {
     set cells {}
     foreach key {name process vdd temp res cap hbt} {
@@ -252,7 +358,7 @@ if {[catch {dict get [limits::row $root [file join $root signoff lna.toml] iip3]
 }
 set in_band_below {}
 set out_of_band_below {}
-set spacing_text "| corner | transistors, worst in band | transistors, 160 MHz | model, worst in band | model, 160 MHz |\n|---|---|---|---|---|\n"
+set spacing_text "| Corner | Transistors, worst in band | Transistors, 160 MHz | Model, worst in band | Model, 160 MHz |\n|---|---|---|---|---|\n"
 foreach corner {tt slow fast} {
     set band_t {}
     set band_m {}
@@ -310,8 +416,37 @@ set iip3s [lmap level $levels {lindex $level 1}]
 set power_text [format "From %.0f to %.0f dBm per tone at tt, the transistors' IIP3 runs from %.2f to %.2f dBm." \
     [lindex $levels 0 0] [lindex $levels end 0] [tcl::mathfunc::min {*}$iip3s] [tcl::mathfunc::max {*}$iip3s]]
 
+# unit counts of the PTAT core, from its generator
+set generator [slurp [file join $root circuits ptat_core.tcl]]
+foreach name {ptat_units ref_units} {
+    if {![regexp "set $name (\\d+)" $generator -> $name]} {
+        fail "circuits/ptat_core.tcl sets no $name"
+    }
+}
+
+# HBT current per emitter, over gm_re's samples at each corner of the run
+set density_text "| Corner | Input devices | Qa | Qb |\n|---|---|---|---|\n"
+foreach corner {tt slow fast} {
+    set logs [glob -nocomplain [file join $tree build signoff lna spec gm_re ${corner}_sample_* command.log]]
+    if {$logs eq ""} {
+        fail "the run holds no gm_re samples at $corner under [file join $tree build signoff lna spec gm_re]"
+    }
+    set cells {}
+    foreach figure {input_ua_per_nx qa_ua_per_nx qb_ua_per_nx} {
+        set values {}
+        foreach log $logs {
+            if {![regexp -line "^$figure = (\\S+)$" [slurp $log] -> value]} {
+                fail "$log prints no $figure"
+            }
+            lappend values $value
+        }
+        lappend cells [format "%.2f to %.2f uA" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    append density_text "| $corner | [join $cells { | }] |\n"
+}
+
 set handle [open [file join $root doc datasheet.md] w]
-puts $handle "<!-- Typed out by doc/datasheet.tcl from a whole signoff run's values; do not edit by hand. -->
+puts $handle "<!-- Generated by doc/datasheet.tcl (make datasheet) from one whole signoff run; do not edit by hand. -->
 
 # suture-lna
 
@@ -328,12 +463,13 @@ temperature. The input device is biased for about 0.5 mA.
                    vdd                                        vdd
                     |                                          |
                   L_T (off-core, Q 10)                   ptat_core: Qa 12 x Nx 1, Qb 24 x Nx 10,
-                    |    tank cap + 1.2 ohm              R_PTAT 57 rsil units, R_REF 6 units,
+                    |    tank cap + 1.2 ohm              R_PTAT $ptat_units rsil units, R_REF $ref_units units,
   rfout <-----------+----||--/\\/\\-- vss                  PMOS mirrors, error amplifier
   (mixer_load)      |                                          | vref
-                  Q_in, 6 x npn13G2 Nx 10                      v
+                  Q_in, 6 x Nx 10, base bypass 20 pF           v
                     |   base <------------------------ base_buffer: sense low-pass, OTA with a
-  rfin --| C_C |----+ emitter ---- sense ------------>  replica-biased output, C_B 42 pF, replica
+  rfin --| C_C |----+ emitter ---- sense ------------>  follower-shifted inputs, replica-biased
+                    |                                  output, C_B 42 pF, replica
                     |                                  precharge, slow and fast modes
                   L_CH (off-core, 13 nH, Q 10)                 ^ pre, fast, pd
                     |                                          |
@@ -348,14 +484,14 @@ PTAT core, precharges the buffer's capacitor and runs the buffer in its fast mod
 so the core current settles within 1 us of en. The wake sequencer lna_wake raises en on a synchronised
 wake and raises ready once the LNA has settled at its slowest corner.
 
-The drawn core (lna_core) holds the input devices, C_C, R_E, C_E and the PTAT core with its error
-amplifier.
+The drawn core (lna_core) holds the input devices with their 20 pF base bypass, C_C, R_E, C_E and the
+PTAT core with its error amplifier.
 
 !\[layout of the core\](lna_core_layout.png)
 
 ## Ports
 
-| port | direction | description |
+| Port | Direction | Description |
 |---|---|---|
 | rfin | input | RF input from a 50 ohm source, DC blocked inside |
 | rfout | output | tank node, to the mixer input through the mixer's own coupling |
@@ -365,7 +501,7 @@ amplifier.
 
 lna_wake is clocked at 32 MHz.
 
-| port | direction | description |
+| Port | Direction | Description |
 |---|---|---|
 | clk | input | 32 MHz clock |
 | rst_n | input | reset, asserted low asynchronously, released through a synchroniser |
@@ -380,22 +516,32 @@ The LNA runs from 1.08 to 1.32 V over -20 to 85 C. The rows below are run at the
 $corners_text
 bcs and wcs are the kit's best- and worst-case model sections. The tank and choke coils are off-core parts, modelled as lumped coils with a Q of 10, and the mixer
 input as its load. Emitter inductance is omitted: no bond wire or package inductance is modelled at
-rfin or at the input device's emitter. NF comes from .noise at 2.44 GHz, because ngspice has no
+rfin or at the input device's emitter. The wires between the core and the other blocks are lumped at
+1 nH/mm in circuits/lna.spice: 200 um from the core's base pin to C_B, and 300 um of ground and of supply
+to the base buffer and the startup block. NF comes from .noise at 2.44 GHz, because ngspice has no
 periodic noise analysis.
 
+The HBTs run at the current densities below, from the gm_re testbench of the same run as the Results,
+over every mismatch sample. The kit's npn13G2 model card states 0.65 to 0.96 V as its valid VBE range,
+a figure at 27 C, which is about 0.63 uA per emitter (Nx). Qb runs below it at every corner, so the
+PTAT core's delta-VBE rests on the model's extrapolation there (the note on Qb's density).
+
+$density_text
 ## Results
 
-Every figure below is from the $label, which ended [join $verdicts { and }]. 'Extracted core' means that lna_core was simulated from its
-layout's extraction (Magic, capacitance only) with the base buffer, startup block and tank capacitor
+Every figure in the tables of this section is from the $label, which ended [join $verdicts { and }].
+The rows judge the design as built. 'Extracted core' means that lna_core was simulated from its
+layout's extraction (Magic, capacitance only, a tool item of signoff/pending) with the base buffer, startup block and tank capacitor
 from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
 same extracted core. Where a row ran on mismatch samples, the range over all samples is given. A row with
 one value ran at one corner only, as its limits give.
-$rows_text
+$rows_text$blocks_text
 ## Curves
 
-The tables and curves below come from \`make sweeps\` and \`make plots\`. The model was fitted by its
-testbench at each corner and driven with the same tones, levels and window as the transistors. The sweeps
-of input power and gm R_E are at tt. $curves_run.
+The curves and the table below are not from the signoff run above. They come from a run of
+\`make sweeps\` of their own, drawn by \`make plots\`. The model was fitted by its testbench at each
+corner and driven with the same tones, levels and window as the transistors. The sweeps of input power
+and gm R_E are at tt. $curves_run.
 
 !\[S11 and gain against frequency\](plots/ac.png)
 
@@ -422,3 +568,27 @@ IIP3 against gm R_E at -30 dBm per tone, with the transistors' points from the s
 "
 close $handle
 puts "datasheet: wrote [file join $root doc datasheet.md]"
+
+# the README's headline table, between its markers, from the same run
+set readme [file join $root README.md]
+set start "<!-- headline table: typed out by make datasheet -->"
+set end "<!-- end of headline table -->"
+set text [slurp $readme]
+set first [string first $start $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    fail "$readme has no headline table between '$start' and '$end'"
+}
+set table "$start\n\nFrom the $label, which ended [join $verdicts { and }].\n\n"
+append table "| Row | Limit | tt | slow | fast | Status |\n|---|---|---|---|---|---|\n"
+foreach {row words} $headline_rows {
+    if {![dict exists $headline $row]} {
+        fail "signoff/lna.toml has no row $row for the README's headline table"
+    }
+    append table "[dict get $headline $row]\n"
+}
+set text "[string range $text 0 [expr {$first - 1}]]$table\n[string range $text $last end]"
+set handle [open $readme w]
+puts -nonewline $handle $text
+close $handle
+puts "datasheet: wrote the headline table of $readme"

@@ -6,7 +6,8 @@ plan, and twice: once for ordinary operation, limits, mode changes and budgets, 
 that cross blocks. Both rounds worked by hand and from the kit's model files. Each finding below names
 the testbench or run that covers it in this project. A finding marked *open* is listed in
 ``signoff/pending``. Rows 16 to 27 come from the review of the first cut, whose figures were measured on
-it, and from drawing the core.
+it, and from drawing the core. Rows 32 to 40 come from the review of the drawn core with its wiring
+resistance, and from the change that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +58,8 @@ it, and from drawing the core.
      - Doubling R_E cannot fail ``gm_re``, because the loop holds I_in (R_E + R_DC) = V_REF.
      - serious
      - The R_E fault aims at S11; a second fault, R_REF one unit short, aims at ``gm_re``.
-     - the faults, *open* (not built yet)
+     - the faults check of ``signoff/lna.toml`` (``re_single_unit``, ``ref_unit_short``), each drawn
+       into the core by ``make layout``
    * - 8
      - A plain sweep of R_E does not sweep gm R_E, because the loop holds the product.
      - serious
@@ -68,7 +70,8 @@ it, and from drawing the core.
        cancellation, where IIP3 goes as 1/abs(D).
      - serious
      - Fit the junction's 40 MHz impedance from an .ac run of the whole amplifier with the loop closed.
-     - the model, *open* (not built yet)
+     - ``model`` (``iip3_error_db``) at tt, slow and fast, whose fit takes the baseband impedance from
+       the block runs; tests/test_model_fit.tcl
    * - 10
      - A 50 MHz sense low-pass into a large pair loads the emitter at baseband.
      - minor
@@ -105,7 +108,8 @@ it, and from drawing the core.
      - serious
      - The model's baseband impedance is to be fitted across the spacing range, with its lowest valid
        spacing stated.
-     - the model, *open* (not built yet)
+     - ``model`` fits the baseband network within 1% over the spacings and prints its lowest valid
+       spacing; the datasheet's curve of IIP3 against tone spacing (``make sweeps``)
    * - 16
      - gm R_E missed its window at slow (0.345 to 0.389) and fast (0.289 to 0.319). The base buffer's
        output device did not track its NMOS loads, so its offset was +0.40 mV at slow and -0.77 mV at fast
@@ -212,3 +216,86 @@ it, and from drawing the core.
      - The R_REF fault is planted a second time, and an own check holds the model's fitted gm R_E to the
        gm_re limits.
      - the faults check of ``signoff/lna.toml`` (``ref_unit_short_model``, ``make check-model-gm``)
+   * - 32
+     - Extracted with its wiring resistance, the drawn core read R_E 51.2 ohm against 14.4, R_REF 544
+       against 173 and R_PTAT 2878 against 1639, so gm R_E went to 0.568 to 0.619 and IIP3 to
+       -6.29 dBm at tt. Single vias at every junction set the ratios, and the labels sat far from the
+       resistors.
+     - fatal
+     - Units joined pad to pad on Metal1 in columns, R_REF one column, R_E and R_REF's foot on one
+       star where vss is labelled, vref and ch labelled on their resistors' pads, the amplifier's na
+       and nb read on lines of their own, and na and nq labelled where Qa and Qb take their current
+       (the note on the resistor arrays). ``signoff/lna_core.toml`` extracts the core with
+       ``parasitics = "rc"``.
+     - ``resistors`` and ``core_loop`` in ``signoff/lna_core.toml`` (R_REF over R_PTAT -0.46%, R_E's
+       wiring 1.04%, CIRUN). The whole LNA's rows run on the capacitance-only extraction, a tool item
+       in ``signoff/pending`` (row 38)
+   * - 33
+     - Wiring cannot stay under 1% of each unit once the contacts count: Magic's 15 ohm a cut gives a
+       unit about 0.6 ohm more than the model's own contact term.
+     - minor
+     - The rsil units are written with postsim=1, so contacts count once. What is held is R_REF over
+       R_PTAT within 0.5% and R_E's wiring within 2%, the latter against R_REF's mean unit on the same
+       extraction.
+     - ``resistors`` prints both, and each value against its schematic
+   * - 34
+     - The base reached RF ground only through C_B in the buffer; 0.3 nH of base wire took mu to
+       -0.91 near 21 GHz, and a small local bypass would resonate with C_B near the band (5 pF and
+       0.5 nH peak at 3.4 GHz with abs(Z_B) about 180 ohm).
+     - serious
+     - 20 pF beside the input devices on a 2 um base bus, fed from the b pin through one 20 ohm rsil
+       unit that damps it against the wire. The wires between the core and the other blocks are lumped
+       in circuits/lna.spice at 1 nH/mm, in every testbench that includes it.
+     - the project's row ``rf_stability_wide``, mu of 1 or more from 10 MHz to 100 GHz at tt, slow
+       and fast; ``base_z`` at half and twice the wire inductance (the note on the base bypass)
+   * - 35
+     - With the ground wire between the core and the bench's ground, where the RF source returns, the
+       core's schematic oscillated through the ground and supply wires: re_sweep's base moved 71 to
+       83 mV across its window.
+     - serious
+     - The core holds the input and so the LNA's ground pin; the ground and supply wires run from it
+       to the base buffer and the startup block.
+     - ``re_sweep`` fails a run whose base moves over 0.05 mV; ``two_tone`` prints ``base_drift_mv``
+   * - 36
+     - At fast the PTAT amplifier's tail units sat at VDS 0.156 V against VDSsat 0.175 V and the
+       buffer's input pair at 0.160 V against 0.167 V; at slow the PTAT pair kept 20 mV.
+     - serious
+     - The buffer's inputs are lifted by matched PMOS followers and its output stage takes its cascode
+       bias from a PMOS diode (the note on the buffer in saturation). The PTAT core is *open*: a
+       resistor tail with wider pgate copies met the row at every corner but left the operating point
+       failing in mismatch samples, and two earlier candidates failed gm_re or the wake (the note on
+       the PTAT amplifier in saturation).
+     - the project's row ``saturation``, 50 mV or more at tt, slow and fast, listed in
+       ``signoff/pending`` with its attempts
+   * - 37
+     - Qb ran at 0.18 uA per emitter at fast, VBE 0.520 V, under the 0.63 uA per emitter that the
+       model card's 0.65 V floor means.
+     - serious
+     - Weighed: Qb at 24 units of Nx 2 (N = 4) nearly doubles V_REF's spread and puts gm R_E outside
+       its row at slow, so Qb stays at N = 20 (the note on Qb's density). The datasheet states the
+       densities over which its figures hold.
+     - ``gm_re`` prints each group's current per emitter at every corner
+   * - 38
+     - During the redesign the enabled operating point failed at slow and fast in several testbenches,
+       and ngspice's fallback, a transient from zero, either failed or finished with the PTAT core off.
+     - serious
+     - The dummy HBTs around the Qa and Qb array, whose internal nodes made the matrix singular in gmin
+       stepping, are gone. The rc extraction runs the rsil units with zero contact resistance, so the
+       whole LNA is simulated on the capacitance-only extraction and the rc requirement stands as a
+       tool item, and the PTAT redesign was not kept (the notes on the operating point, the dummy HBTs
+       and the rc extraction).
+     - every row at tt, slow and fast and every mismatch sample in CI
+   * - 39
+     - The rc core takes a two-tone run from 180 to 290 s, and re_sweep ran its eight points one
+       after another, so CI would go over 30 minutes.
+     - serious
+     - Resistance is extracted for lna_core alone; re_sweep runs its points as eight ngspice runs at
+       once, one thread each, on the core's schematic.
+     - ``.ci/run`` on a clean clone, its time and each testbench's recorded in the README
+   * - 40
+     - ``make`` stopped on a fresh clone until ``make layout`` had been run, and the README did not
+       say so.
+     - minor
+     - Every target that simulates the core depends on the layout, and the README says how to run
+       each command and what it needs.
+     - ``.ci/run`` on a clean clone

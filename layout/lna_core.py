@@ -27,6 +27,8 @@ def schematic_counts():
     for name in ("xm1", "xml1", "xptail", "xnb1", "xnt0", "xtailon", "xoffea", "xofftail", "xoffna"):
         match = re.search(rf"^{name} .*? w=(\S+)u l=(\S+)u ng=(\d+)", text, re.M)
         sizes[name] = (float(match[1]), float(match[2]), int(match[3]))
+    for name in ("qa", "qb"):
+        counts[f"{name}_fingers"] = int(re.search(rf"x{name}\$index .*? Nx=(\d+)", text)[1])
     counts["tail_units"] = len(re.findall(r"^xnt\d ", text, re.M))
     counts["bias_units"] = len(re.findall(r"^xnb\d ", text, re.M))
     pmos = re.search(r'set pmos_unit "sg13_lv_pmos w=(\S+)u l=(\S+)u ng=(\d+)', text)
@@ -34,8 +36,11 @@ def schematic_counts():
     for prefix in ("xq", "xre", "xce"):
         counts[prefix] = len(re.findall(rf"^{prefix}\d ", stage, re.M))
     counts["input_fingers"] = int(re.search(r"^xq1 .* Nx=(\d+)", stage, re.M)[1])
-    for name in ("xcc", "xce1"):
+    for name in ("xcc", "xce1", "xcb1"):
         sizes[name] = float(re.search(rf"^{name} .* w=(\S+)u", stage, re.M)[1])
+    counts["xcb"] = len(re.findall(r"^xcb\d ", stage, re.M))
+    feed = re.search(r"^xrb .* rsil w=(\S+)u l=(\S+)u", stage, re.M)
+    sizes["xrb"] = (float(feed[1]), float(feed[2]))
     return counts, sizes
 
 
@@ -46,7 +51,8 @@ INPUT_DEVICES = COUNTS["xq"]
 INPUT_FINGERS = COUNTS["input_fingers"]
 QA_COUNT = COUNTS["qa_units"]
 QB_COUNT = COUNTS["qb_units"]
-QB_FINGERS = 10
+QA_FINGERS = COUNTS["qa_fingers"]
+QB_FINGERS = COUNTS["qb_fingers"]
 RE_UNITS = COUNTS["xre"]
 REF_UNITS = COUNTS["ref_units"]
 PTAT_UNITS = COUNTS["ptat_units"]
@@ -57,6 +63,9 @@ BIAS_UNITS = COUNTS["bias_units"]
 CC_SIDE = SIZES["xcc"]
 CE_SIDE = SIZES["xce1"]
 CE_COUNT = COUNTS["xce"]
+CB_SIDE = SIZES["xcb1"]
+CB_COUNT = COUNTS["xcb"]
+FEED_W, FEED_L = SIZES["xrb"]
 CNA_SIDE = 18.0
 RSIL_W = 2.0
 RSIL_L = 7.0
@@ -146,17 +155,22 @@ def hline(layer, y, x1, x2, width):
 
 
 # routing tracks on Metal4: {net: y}, filled in as each channel is laid out
-TRACK_WIDTH = {"ch": 1.5, "vss": 1.5}
+# na, nb and nq carry the PTAT branch currents, and their wire adds to R_PTAT's loop
+TRACK_WIDTH = {"ch": 1.5, "vss": 3.0, "na": 1.2, "nb": 1.2, "nq": 4.0}
 
 
 def track(net, y, x1, x2, width=None):
     hline(METAL4, y, x1, x2, width or TRACK_WIDTH.get(net, 0.5))
 
 
-def riser(x, y1, y2, width=0.5):
-    """A Metal3 line from y1 up to a Metal4 track at y2, with its via there."""
-    vline(METAL3, x, y1, y2 + 0.15, width)
-    via(2, x, y2)
+def riser(x, y1, y2, width=0.5, track_width=0.5):
+    """A Metal3 line from y1 up to a Metal4 track at y2, with its vias there."""
+    if width < 0.9:
+        vline(METAL3, x, y1, y2 + 0.15, width)
+        via(2, x, y2)
+    else:
+        vline(METAL3, x, y1, y2 + track_width / 2, width)
+        via_array(2, x - width / 2, y2 - track_width / 2, x + width / 2, y2 + track_width / 2)
 
 
 # ---------------------------------------------------------------- npn13G2 geometry
@@ -205,12 +219,51 @@ def input_stage(x0, y_cap):
     box(METAL3, stack_x - 0.8, lower - 2.22, stack_x + 0.8, upper + 2.22)
     label(METAL3, "c", stack_x, (upper + lower) / 2)
 
-    # base strips joined at the left end
+    # base strips joined at the left end on a 2 um bus, stacked to Metal5 there
     base_x = xs[0] - 4.6
     box(METAL1, base_x - 0.4, upper - 1.26, right, upper - 1.02)
     box(METAL1, base_x - 0.4, lower + 1.02, right, lower + 1.26)
-    box(METAL1, base_x - 0.4, lower + 1.02, base_x + 0.4, upper - 1.02)
-    label(METAL1, "b", base_x, (upper + lower) / 2)
+    bus = (base_x - 1.6, lower - 2.6, base_x + 0.4, upper - 1.02)
+    box(METAL1, *bus)
+    # the stack stays below the vss track, which runs on over this corner to the base bypass
+    stack_y = (lower - 2.5, lower + 2.0)
+    for level in range(4):
+        box(METALS[level + 1], bus[0], stack_y[0], bus[2], stack_y[1])
+        via_array(level, bus[0], stack_y[0], bus[2], stack_y[1])
+
+    # the feed from the base buffer: one rsil unit from the b pin down to the bus
+    feed_x, feed_y = base_x - 6.0, lower - 1.8
+    place("rsil", feed_x, feed_y, w=f"{FEED_W:g}u", l=f"{FEED_L:g}u")
+    box(METAL1, feed_x + 0.02, lower - 2.6, bus[0], feed_y - 0.07)
+    box(METAL1, feed_x + 0.02, feed_y + FEED_L + 0.07, feed_x + FEED_W - 0.02, feed_y + FEED_L + 1.5)
+    label(METAL1, "b", feed_x + FEED_W / 2, feed_y + FEED_L + 0.2)
+
+    # local base bypass: C_B units two abreast left of the feed, top plates on TopMetal1 joined at the right
+    cap_right = feed_x - 5.0
+    columns = 2 if CB_COUNT > 1 else 1
+    cap_xs = [cap_right - CB_SIDE - column * (CB_SIDE + 3.0) for column in range(columns)]
+    cap_x = min(cap_xs)
+    rows = math.ceil(CB_COUNT / columns)
+    cap_ys = [upper + 2.0 + CC_SIDE - (row + 1) * CB_SIDE - row * 3.0 for row in range(rows)]
+    for index in range(CB_COUNT):
+        cx, cy = cap_xs[index % columns], cap_ys[index // columns]
+        place("cmim", cx, cy, w=f"{CB_SIDE:g}u", l=f"{CB_SIDE:g}u")
+        # top plates reach the right bus across the gap, bottom plates the ground strip at the left
+        box(TOPMETAL1, cx + CB_SIDE - 1.0, cy + CB_SIDE / 2 - 4.0, cap_right + 0.5, cy + CB_SIDE / 2 + 4.0)
+        if cx > cap_x:
+            box(METAL5, cx - 3.5, cy, cx, cy + CB_SIDE)
+    # TopMetal1 stops 2.5 um short of C_C's plate
+    box(TOPMETAL1, cap_right - 1.0, min(cap_ys), -2.5, max(cap_ys) + CB_SIDE)
+    box(METAL5, cap_right + 1.5, stack_y[0], bus[2], stack_y[1])
+    topvia_x = cap_right + 2.0
+    while topvia_x + 0.42 < -3.0:
+        for cy in (stack_y[0] + 0.5, stack_y[1] - 0.92):
+            box(TOPVIA1, topvia_x, cy, topvia_x + 0.42, cy + 0.42)
+        topvia_x += 0.84
+    label(METAL1, "xin_bi", base_x - 0.6, (upper + lower) / 2)
+    # bottom plates joined on Metal5 at the left, down to the vss track
+    ground = (cap_x - 4.0, cap_x - 0.2)
+    box(METAL5, ground[0], min(cap_ys) - 0.6, ground[1], max(cap_ys) + CB_SIDE + 0.6)
 
     # emitter: Metal3 straps from both rows up to the top plate of C_C
     tab_bottom = y_cap - 3.7
@@ -233,7 +286,7 @@ def input_stage(x0, y_cap):
     # substrate ties under both rows, taken to vss at the channel
     tie_y = lower - 5.6
     tie(base_x - 0.6, tie_y, stack_x + 1.0)
-    return tie_y
+    return tie_y, ground
 
 
 # ---------------------------------------------------------------- caps on ch and na
@@ -271,7 +324,7 @@ def ptat_array(x0, y0):
     rows = QA_COUNT // 2
     assert QA_COUNT == 2 * rows and QB_COUNT == 4 * rows, "the array holds Qa and Qb in rows of 2 and 4"
     pattern = ["D", "Qb", "Qa", "Qb", "Qb", "Qa", "Qb", "D"]
-    fingers = {"D": 1, "Qa": 1, "Qb": QB_FINGERS}
+    fingers = {"D": 1, "Qa": QA_FINGERS, "Qb": QB_FINGERS}
     xs, x = [], x0
     for kind in pattern:
         xs.append(x)
@@ -282,6 +335,10 @@ def ptat_array(x0, y0):
     for row, y in enumerate(ys):
         dummy_row = row in (0, rows + 1)
         for kind, x in zip(pattern, xs):
+            # The dummy places around the array stay empty. Drawn as npn13G2 with every terminal on vss, the
+            # dummies left internal nodes with no conductance at zero bias, and gmin stepping failed on them.
+            if dummy_row or kind == "D":
+                continue
             place("npn13G2", x, y, Nx=fingers[kind])
             cx = x + npn_last(fingers[kind]) / 2
             # collector and base pads, out past the strips, which are only 0.24 um wide on a single emitter
@@ -291,20 +348,17 @@ def ptat_array(x0, y0):
             box(METAL2, cx - 0.3, y + 1.03, cx + 0.3, y + 1.6)
             for cy in (y - 1.315, y + 1.315):
                 box(VIA1, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-            if dummy_row or kind == "D":
-                box(METAL2, cx - 0.3, y - 1.6, cx + 0.3, y + 1.6)
-            else:
-                for cy in (y - 1.315, y + 1.315):
-                    box(VIA2, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+            for cy in (y - 1.315, y + 1.315):
+                box(VIA2, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         # emitters to vss along the row, out to both sides
         box(METAL2, x0 - 4.5, y - 0.785, right_end + 4.5, y + 0.77)
         for side in (x0 - 4.0, right_end + 4.0):
             box(VIA2, side - 0.095, y - 0.095, side + 0.095, y + 0.095)
     # The shared substrate rings are contacted along every row boundary, because the middle rows lie more than
     # 20 um from the ties above and below the array.
-    for ring_y in [y - 2.88 for y in ys] + [ys[-1] + 3.33]:
-        contact_x = xs[0] - 2.9
-        while contact_x < xs[-1] + 2.9:
+    for ring_y in [y - 2.88 for y in ys[1:-1]] + [ys[-2] + 3.33]:
+        contact_x = xs[1] - 2.4
+        while contact_x < xs[-2] + npn_last(fingers[pattern[-2]]) + 2.4:
             box(CONT, contact_x - 0.08, ring_y - 0.08, contact_x + 0.08, ring_y + 0.08)
             contact_x += 1.0
         box(METAL1, x0 - 4.5, ring_y - 0.13, right_end + 4.5, ring_y + 0.13)
@@ -315,8 +369,11 @@ def ptat_array(x0, y0):
     for kind, x in zip(pattern, xs):
         if kind != "D":
             cx = x + npn_last(fingers[kind]) / 2
-            vline(METAL3, cx, ys[1] - 1.6, top_y, 0.6)
-            risers.append(("na" if kind == "Qa" else "nq", cx, top_y))
+            vline(METAL3, cx, ys[1] - 1.6, top_y, 1.0)
+            risers.append(("na" if kind == "Qa" else "nq", cx, top_y, 1.0))
+            # the amplifier's na sense taps the first Qa column, under the track that feeds it
+            if kind == "Qa" and not any(net == "nas" for net, *_ in risers):
+                risers.append(("nas", cx, top_y, 1.0))
     for side in (x0 - 4.0, right_end + 4.0):
         vline(METAL3, side, y0 - 2.0, top_y, 0.6)
         risers.append(("vss", side, top_y))
@@ -341,147 +398,166 @@ def tie(x1, y, x2, width=0.78):
 # ---------------------------------------------------------------- resistor array
 RES_PITCH_X = 3.0
 RES_PITCH_Y = 10.0
-RES_COLUMNS = 13
+TOP_DUMMY_GAP = 2.0
 
 
 def resistor_array(x0, y0):
-    """R_PTAT, R_REF and R_E as equal rsil units in one array, dummies at the ends of every row.
+    """R_PTAT, R_REF and R_E as equal rsil units in one array, ringed by dummies.
 
-    R_E sits in the middle column of rows 1 and 3, R_REF in columns 3 and 9 of the even rows (down one, back up
-    the other), R_PTAT everywhere else, snaking through the rows as one chain. Returns the risers, the array's top and its right edge."""
-    total = PTAT_UNITS + REF_UNITS + RE_UNITS
-    rows = max(5, math.ceil(total / RES_COLUMNS))
-    even_rows = list(range(0, rows, 2))
-    ref_columns = (3, RES_COLUMNS - 4)
-    down, up = (REF_UNITS + 1) // 2, REF_UNITS // 2
-    assert down <= len(even_rows), "R_REF takes two columns of the even rows"
-    kinds = {}
-    ref_order = [(row, ref_columns[0]) for row in even_rows[:down]]
-    ref_order += [(row, ref_columns[1]) for row in reversed(even_rows[:up])]
-    for spot in ref_order:
-        kinds[spot] = "ref"
-    re_spots = [(1, RES_COLUMNS // 2), (3, RES_COLUMNS // 2)][:RE_UNITS]
-    for spot in re_spots:
-        kinds[spot] = "re"
-    ptat_order = []
-    for row in range(rows):
-        columns = range(RES_COLUMNS) if row % 2 == 0 else reversed(range(RES_COLUMNS))
-        for column in columns:
-            if (row, column) not in kinds:
-                if len(ptat_order) < PTAT_UNITS:
-                    kinds[(row, column)] = "ptat"
-                    ptat_order.append((row, column))
-                else:
-                    kinds[(row, column)] = "dummy"
+    R_REF is one column in the middle, its units joined pad to pad. R_PTAT snakes up and down the columns on both
+    sides, joined pad to pad, with one bridge over R_REF's column. R_E lies under R_REF's foot, so R_REF and R_E
+    meet at one point, the star where vss is labelled, and ch is labelled on R_E's own bar. Every net that leaves
+    the array is tapped at a unit's pad by its own via stack. Returns the risers, the array's top and its right edge."""
+    rows = REF_UNITS
+    ptat_columns = math.ceil(PTAT_UNITS / rows)
+    left = ptat_columns // 2
+    if left % 2 == 0:
+        left -= 1
+    assert left >= 1 and ptat_columns - left >= 1, "R_PTAT needs columns on both sides of R_REF"
+    assert RE_UNITS in (1, 2), "R_E is one or two units under R_REF's foot"
+
+    # physical columns: dummy, R_PTAT, R_REF, R_PTAT, dummy
+    ref_column = left + 1
+    ptat_physical = list(range(1, left + 1)) + list(range(left + 2, ptat_columns + 2))
+    last_column = ptat_columns + 2
+    re_columns = [ref_column, ref_column + 1][:RE_UNITS]
 
     def origin(row, column):
-        return x0 + (column + 1) * RES_PITCH_X, y0 + row * RES_PITCH_Y
+        y = y0 + row * RES_PITCH_Y + (TOP_DUMMY_GAP if row == rows else 0.0)
+        return x0 + column * RES_PITCH_X, y
 
-    def pad_y(row, end):
-        return origin(row, 0)[1] + (-0.4 if end == "bottom" else RSIL_L + 0.4)
+    # the R_PTAT chain: up the first column, down the next, and so on
+    ptat_order = []
+    for index, column in enumerate(ptat_physical):
+        span = range(rows) if index % 2 == 0 else reversed(range(rows))
+        for row in span:
+            if len(ptat_order) < PTAT_UNITS:
+                ptat_order.append((row, column))
+    used = set(ptat_order) | {(row, ref_column) for row in range(rows)} | {(-1, column) for column in re_columns}
 
-    def lane_y(row, end):
-        return origin(row, 0)[1] + (-1.1 if end == "bottom" else RSIL_L + 1.1)
-
-    for row in range(rows):
-        for column in range(-1, RES_COLUMNS + 1):
+    # units, with every dummy's ends tied
+    for row in range(-1, rows + 1):
+        for column in range(last_column + 1):
             x, y = origin(row, column)
             place("rsil", x, y, w=f"{RSIL_W:g}u", l=f"{RSIL_L:g}u")
-            if column in (-1, RES_COLUMNS) or kinds[(row, column)] == "dummy":
+            if (row, column) not in used:
                 box(METAL1, x + 0.02, y - 0.33, x + 1.98, y + RSIL_L + 0.33)
-            else:
-                box(METAL1, x + 0.02, y - 0.6, x + 1.98, y - 0.07)
-                box(METAL1, x + 0.02, y + RSIL_L + 0.07, x + 1.98, y + RSIL_L + 0.6)
 
-    def pad_via(row, column, end, offset, up_to):
-        """Vias from a unit's pad up to Metal2 (up_to 1) or Metal3 (up_to 2), offset in um from its left edge."""
-        x, _ = origin(row, column)
-        y = pad_y(row, end)
-        box(VIA1, x + offset - 0.095, y - 0.095, x + offset + 0.095, y + 0.095)
-        box(METAL2, x + offset - 0.25, y - 0.15, x + offset + 0.25, y + 0.15)
-        if up_to == 2:
-            box(VIA2, x + offset - 0.095, y - 0.095, x + offset + 0.095, y + 0.095)
-        return x + offset, y
+    def pad(row, column, end):
+        """The Metal1 of a unit's contact row: (x1, y1, x2, y2)."""
+        x, y = origin(row, column)
+        if end == "bottom":
+            return x + 0.02, y - 0.33, x + 1.98, y - 0.07
+        return x + 0.02, y + RSIL_L + 0.07, x + 1.98, y + RSIL_L + 0.33
 
-    # R_PTAT chain on Metal2 lanes beyond the pads
-    def stub(row, column, end):
-        cx, y = pad_via(row, column, end, 1.0, 1)
-        lane = lane_y(row, end)
-        box(METAL2, cx - 0.2, min(y, lane), cx + 0.2, max(y, lane))
-        return cx, lane
+    def join_vertical(low, high):
+        """Top pad of one unit to the bottom pad of the unit above, one Metal1 bar the unit's width."""
+        x1, y1, x2, _ = pad(*low, "top")
+        _, _, _, y2 = pad(*high, "bottom")
+        box(METAL1, x1, y1, x2, y2)
 
-    ends = []
-    for index, (row, column) in enumerate(ptat_order):
-        if index == 0 or ptat_order[index - 1][0] != row:
-            entry = "bottom"
+    def join_across(first, second, end, reach=1.5):
+        """Two neighbouring units' pads at the same end, one Metal1 bar reaching past the pads."""
+        ax1, ay1, ax2, ay2 = pad(*first, end)
+        bx1, by1, bx2, by2 = pad(*second, end)
+        if end == "top":
+            box(METAL1, min(ax1, bx1), ay1, max(ax2, bx2), ay2 + reach)
         else:
-            entry = ends[-1][1]
-        ends.append((entry, "top" if entry == "bottom" else "bottom"))
+            box(METAL1, min(ax1, bx1), ay1 - reach, max(ax2, bx2), ay2)
+
+    def land(x1, y1, x2, y2, high):
+        """Metal1 up to METALS[high] over a rectangle, a via array at every level."""
+        for level in range(high):
+            box(METALS[level + 1], x1, y1, x2, y2)
+            via_array(level, x1, y1, x2, y2)
+
+    # R_PTAT joins; the bridge over R_REF runs on Metal2
+    bridge = None
     for index in range(len(ptat_order) - 1):
         (row, column), (next_row, next_column) = ptat_order[index], ptat_order[index + 1]
-        out_end, in_end = ends[index][1], ends[index + 1][0]
-        x1, lane1 = stub(row, column, out_end)
-        x2, lane2 = stub(next_row, next_column, in_end)
-        if row == next_row:
-            hline(METAL2, lane1, min(x1, x2) - 0.2, max(x1, x2) + 0.2, 0.3)
-        else:
-            # round the row's end, between the last unit and the dummy
-            side = 1 if row % 2 == 0 else -1
-            gap_x = origin(row, RES_COLUMNS - 1 if side > 0 else 0)[0] + (2.5 if side > 0 else -0.5)
-            hline(METAL2, lane1, min(x1, gap_x) - 0.2, max(x1, gap_x) + 0.2, 0.3)
-            hline(METAL2, lane2, min(x2, gap_x) - 0.2, max(x2, gap_x) + 0.2, 0.3)
-            vline(METAL2, gap_x, min(lane1, lane2) - 0.15, max(lane1, lane2) + 0.15, 0.3)
-
-    top_y = y0 + (rows - 1) * RES_PITCH_Y + RSIL_L + 2.0
-    risers = []
-    first, last = ptat_order[0], ptat_order[-1]
-    cx, y = pad_via(*first, ends[0][0], 1.0, 2)
-    vline(METAL3, cx, y - 0.15, top_y, 0.5)
-    risers.append(("nb", cx, top_y))
-    cx, y = pad_via(*last, ends[-1][1], 1.0, 2)
-    vline(METAL3, cx, y - 0.15, top_y, 0.5)
-    risers.append(("nq", cx, top_y))
-
-    # R_REF: right-hand lines join the chain down each column, left-hand lines rise to vref and vss
-    right, left = 1.5, 0.5
-    for index in range(len(ref_order) - 1):
-        (row, column), (next_row, next_column) = ref_order[index], ref_order[index + 1]
         if column == next_column:
-            low, high = sorted([(row, column), (next_row, next_column)])
-            x, y1 = pad_via(*low, "top", right, 2)
-            _, y2 = pad_via(*high, "bottom", right, 2)
-            vline(METAL3, x, y1 - 0.15, y2 + 0.15, 0.7)
+            join_vertical(min(ptat_order[index], ptat_order[index + 1]), max(ptat_order[index], ptat_order[index + 1]))
+        elif next_column == column + 1:
+            # the turn beside the star keeps clear of its plate
+            reach = 0.6 if column == ref_column + 1 and row == 0 else 1.5
+            join_across(ptat_order[index], ptat_order[index + 1], "top" if row == rows - 1 else "bottom", reach)
         else:
-            xa, ya = pad_via(row, column, "top", right, 2)
-            xb, yb = pad_via(next_row, next_column, "top", right, 2)
-            bridge = top_y - 0.8
-            vline(METAL3, xa, ya - 0.15, bridge + 0.15, 0.7)
-            vline(METAL3, xb, yb - 0.15, bridge + 0.15, 0.7)
-            via(2, xa, bridge)
-            via(2, xb, bridge)
-            hline(METAL4, bridge, xa - 0.15, xb + 0.15, 0.5)
-    for spot, net in ((ref_order[0], "vref"), (ref_order[-1], "vss")):
-        x, y = pad_via(*spot, "bottom", left, 2)
-        vline(METAL3, x, y - 0.15 if net == "vref" else y0 - 2.0, top_y, 0.7)
-        risers.append((net, x, top_y))
-        if net == "vss":
-            stack(x, y0 - 2.0, 0, 2)
+            bridge = (ptat_order[index], ptat_order[index + 1])
+    assert bridge is not None and bridge[0][0] == rows - 1, "the chain crosses R_REF at the top"
+    bridge_y = pad(rows - 1, 0, "top")[3]
+    for spot in bridge:
+        x1, y1, x2, _ = pad(*spot, "top")
+        box(METAL1, x1, y1, x2, bridge_y + 1.4)
+        box(METAL2, x1, y1, x2, bridge_y + 1.4)
+        via_array(0, x1, y1, x2, bridge_y + 1.4)
+    box(METAL2, pad(*bridge[0], "top")[0], bridge_y + 0.2, pad(*bridge[1], "top")[2], bridge_y + 1.4)
 
-    # R_E: tops to ch on the right-hand line, bottoms to vss on the left-hand line, both rising past the array
-    # Two vias at each pad, because a unit carries up to 0.33 mA (slow corner) against 0.4 mA a via.
-    for spot in re_spots:
-        pad_via(*spot, "top", right + 0.21, 2)
-        pad_via(*spot, "bottom", left - 0.21, 2)
-    tops = [pad_via(*spot, "top", right - 0.21, 2) for spot in re_spots]
-    bottoms = [pad_via(*spot, "bottom", left + 0.21, 2) for spot in re_spots]
-    tops = [(x + 0.21, y) for x, y in tops]
-    bottoms = [(x - 0.21, y) for x, y in bottoms]
-    vline(METAL3, tops[0][0], tops[0][1] - 0.15, top_y, 0.7)
-    vline(METAL3, bottoms[0][0], bottoms[0][1] - 0.15, top_y, 0.7)
-    risers += [("ch", tops[0][0], top_y), ("vss", bottoms[0][0], top_y)]
+    # R_REF joins, and its top pad carried up past the bridge to its vref tap
+    for row in range(rows - 1):
+        join_vertical((row, ref_column), (row + 1, ref_column))
+    rx, _ = origin(0, ref_column)
+    vref_y1, vref_y2 = bridge_y + 1.7, bridge_y + 2.9
+    box(METAL1, rx + 1.05, pad(rows - 1, ref_column, "top")[1], rx + 1.98, vref_y2)
+    land(rx + 1.05, vref_y1, rx + 1.98, vref_y2, 2)
+    label(METAL1, "vref", rx + 1.5, pad(rows - 1, ref_column, "top")[1] + 0.13)
 
-    tie(x0, y0 - 2.4, x0 + (RES_COLUMNS + 2) * RES_PITCH_X - 1.0)
-    return risers, top_y, x0 + (RES_COLUMNS + 2) * RES_PITCH_X
+    # the star: R_REF's foot and R_E's vss ends on one plate, vss labelled at R_REF's pad
+    _, foot_y1, _, foot_y2 = pad(0, ref_column, "bottom")
+    _, re_top_y1, _, _ = pad(-1, ref_column, "top")
+    star_right = origin(0, re_columns[-1])[0] + 1.98
+    box(METAL1, rx + 0.02, re_top_y1, rx + 1.98, foot_y2)
+    box(METAL1, rx + 0.02, re_top_y1, star_right, foot_y1 - 0.9)
+    label(METAL1, "vss", rx + 1.5, foot_y1 + 0.13)
+    star_tap = (rx + 0.05, re_top_y1 + 0.1, rx + 0.75, foot_y1 - 0.3)
+    land(*star_tap, 2)
+
+    # R_E's ch ends on one bar, labelled ch
+    # The bar runs under the next column's pad even for a single R_E unit, so ch always rises there.
+    _, re_bottom_y1, _, re_bottom_y2 = pad(-1, ref_column, "bottom")
+    bar_right = origin(0, ref_column + 1)[0] + 1.98
+    box(METAL1, rx + 0.02, re_bottom_y1 - 1.2, bar_right, re_bottom_y1 - 0.2)
+    for column in re_columns:
+        x1, y1, x2, y2 = pad(-1, column, "bottom")
+        box(METAL1, x1, re_bottom_y1 - 1.2, x2, y2)
+    label(METAL1, "ch", rx + 1.0, re_bottom_y1 + 0.13)
+    ch_tap = (bar_right - 1.9, re_bottom_y1 - 1.1, bar_right - 0.1, re_bottom_y1 - 0.3)
+    land(*ch_tap, 2)
+
+    # taps at R_PTAT's ends: nb force and sense on the first unit's foot, nq on the last unit's free end
+    first, last = ptat_order[0], ptat_order[-1]
+    fx1, fy1, fx2, fy2 = pad(*first, "bottom")
+    box(METAL1, fx1, fy1 - 1.0, fx2, fy2)
+    land(fx1 + 0.9, fy1 - 0.9, fx2, fy2 - 0.1, 2)
+    land(fx1, fy1 - 0.9, fx1 + 0.6, fy2 - 0.1, 2)
+    column_index = ptat_physical.index(last[1])
+    last_end = "top" if column_index % 2 == 0 else "bottom"
+    lx1, ly1, lx2, ly2 = pad(*last, last_end)
+    # nq's wire adds straight to R_PTAT, so its tap is a large via array and its riser spills over the gap
+    if last_end == "bottom":
+        box(METAL1, lx1, ly1 - 2.0, lx2, ly2)
+        nq_tap = (lx1 + 0.1, ly1 - 1.9, lx2 - 0.1, ly2 - 0.1)
+    else:
+        box(METAL1, lx1, ly1, lx2, ly2 + 2.0)
+        nq_tap = (lx1 + 0.1, ly1 + 0.1, lx2 - 0.1, ly2 + 1.9)
+    land(*nq_tap, 2)
+
+    # Metal3 risers from every tap to the array's top
+    top_y = origin(rows, 0)[1] + RSIL_L + 2.0
+    risers = []
+    for net, x1, x2, y in (("nb", fx1 + 0.9, fx2, fy1 - 0.9), ("nbs", fx1, fx1 + 0.6, fy1 - 0.9),
+                           ("nq", nq_tap[0], nq_tap[2] + 1.5, nq_tap[1]), ("vref", rx + 1.0, rx + 1.98, vref_y1),
+                           ("vss", star_tap[0], star_tap[2], star_tap[1]), ("ch", ch_tap[0], ch_tap[2], ch_tap[1])):
+        box(METAL3, x1, y, x2, top_y)
+        risers.append((net, (x1 + x2) / 2, top_y, x2 - x1))
+
+    # substrate ties under the array, taken to vss at its left end
+    tie_y = pad(-1, 0, "bottom")[1] - 3.2
+    right_edge = origin(0, last_column)[0] + 3.0
+    tie(x0, tie_y, right_edge - 1.0)
+    stack(x0 + 0.5, tie_y + 0.39, 0, 2)
+    box(METAL3, x0 + 0.2, tie_y + 0.2, x0 + 0.8, top_y)
+    risers.append(("vss", x0 + 0.5, top_y, 0.6))
+    return risers, top_y, right_edge
 
 
 # ---------------------------------------------------------------- error amplifier and mirrors
@@ -536,7 +612,9 @@ def mos(kind, x0, y0, size, drain, gate, source, gate_side):
 def amplifier(x0, y0):
     """NMOS row, a two-part Metal4 channel, PMOS row in one NWell. Returns the risers, the top and the right end."""
     nmos_top = y0 + 12.0
-    n_devices = []
+    # The branch clamps sit next to the zone, because Magic ties Qa, whose wires it does not extract, to na at the
+    # clamp's drain, and there the tie coincides with the zone where the amplifier senses na.
+    n_devices = [(CLAMP_BRANCH, "na", "pd", "vss"), (CLAMP_BRANCH, "nb", "pd", "vss")]
     # input pair as ABBA, each half one finger
     half = (PAIR[0] / PAIR[2], PAIR[1], 1)
     for _ in range(PAIR[2] // 2):
@@ -544,15 +622,18 @@ def amplifier(x0, y0):
                       (half, "ea", "na", "tail"), (half, "mirror", "nb", "tail")]
     n_devices += [(BIAS, "tailbias", "tailbias", "vss")] * BIAS_UNITS
     n_devices += [(TAIL, "tail", "tailbias", "tailfoot")] * TAIL_UNITS
-    n_devices += [(TAIL_SWITCH, "tailfoot", "pdb", "vss"), (CLAMP_TAIL, "tailbias", "pd", "vss"),
-                  (CLAMP_BRANCH, "na", "pd", "vss"), (CLAMP_BRANCH, "nb", "pd", "vss")]
+    n_devices += [(TAIL_SWITCH, "tailfoot", "pdb", "vss"), (CLAMP_TAIL, "tailbias", "pd", "vss")]
     p_devices = [(TAIL_COPY, "tailbias", "pgate", "vdd"), (MIRROR, "na", "pgate", "vdd"), (MIRROR, "nb", "pgate", "vdd"),
                  (MIRROR, "vref", "pgate", "vdd"), (LOAD, "mirror", "mirror", "vdd"), (LOAD, "ea", "mirror", "vdd"),
                  (CLAMP_P, "ea", "pdb", "vdd"), (CLAMP_P, "pgate", "pdb", "vdd")]
     lower_nets = ["vss", "tailfoot", "tail", "pd", "pdb", "ea", "mirror", "tailbias", "nb", "na"]
     upper_nets = ["na", "nb", "tailbias", "mirror", "ea", "pdb", "vref", "pgate", "vdd"]
-    zone_nets = ["na", "nb", "vref", "vss", "tailbias", "mirror", "ea", "pdb"]
-    device_x0 = x0 + len(zone_nets) * 1.0 + 2.0
+    # zone columns: (net, halves joined, channel track); the drain and gate halves of na and nb rise apart, so
+    # that the amplifier senses nb at R_PTAT's pad and na at Qa, not through the wires that carry the branch currents
+    zone = [("na", ("upper",), "na"), ("na", ("lower",), "nas"), ("nb", ("upper",), "nb"), ("nb", ("lower",), "nbs"),
+            ("vref", ("upper",), "vref"), ("vss", ("lower",), "vss")]
+    zone += [(net, ("lower", "upper"), None) for net in ("tailbias", "mirror", "ea", "pdb")]
+    device_x0 = x0 + len(zone) * 1.0 + 2.0
 
     lower_y = {net: nmos_top + 2.0 + index * 1.0 for index, net in enumerate(lower_nets)}
     upper_base = lower_y[lower_nets[-1]] + 2.0
@@ -609,16 +690,15 @@ def amplifier(x0, y0):
     # the zone at the left joins the two halves and rises to the routing channel
     top_y = ntap_y + 2.5
     risers = []
-    for index, net in enumerate(zone_nets):
+    for index, (net, halves, channel) in enumerate(zone):
         zx = x0 + 0.5 + index * 1.0
-        ys = [y for y in (lower_y.get(net), upper_y.get(net)) if y is not None]
-        global_net = net in ("na", "nb", "vref", "vss")
-        vline(METAL3, zx, min(ys) - 0.15, top_y if global_net else max(ys) + 0.15, 0.5)
+        ys = [{"lower": lower_y, "upper": upper_y}[half][net] for half in halves]
+        vline(METAL3, zx, min(ys) - 0.15, top_y if channel else max(ys) + 0.15, 0.5)
         for y in ys:
             via(2, zx, y)
-        if global_net:
-            risers.append((net, zx, top_y))
-    for net in ("pgate", "ea", "pd", "pdb", "vdd", "vref"):
+        if channel:
+            risers.append((channel, zx, top_y))
+    for net in ("pgate", "ea", "pd", "pdb", "vdd"):
         y = upper_y.get(net, lower_y.get(net))
         label(METAL4, net, right - 0.5, y)
     return risers, top_y, right
@@ -636,27 +716,37 @@ def build():
     risers += amp_risers
 
     # routing channel over the blocks, just below the caps
-    channel = ["vref", "nq", "nb", "na", "vss", "ch"]
+    channel = ["vref", "nbs", "nas", "nq", "nb", "na", "vss", "ch"]
     tracks, y = {}, max(res_top, q_top, amp_top) + 1.5
     for net in channel:
         y += TRACK_WIDTH.get(net, 0.5) / 2
         tracks[net] = y
         y += TRACK_WIDTH.get(net, 0.5) / 2 + 0.8
     y_cap = y + 4.0
-    tie_y = input_stage(0.0, y_cap)
+    tie_y, base_ground = input_stage(0.0, y_cap)
     tie_x = x_blocks - 1.8
     box(METAL1, CC_SIDE - 2.0, tie_y + 0.14, tie_x + 0.3, tie_y + 0.64)
     stack(tie_x, tie_y + 0.39, 0, 2)
     risers.append(("vss", tie_x, tie_y + 0.39))
     taps = mim_row(x_blocks, y_cap, tracks)
+    # the base bypass returns on the vss track, which runs on under the input stage to it
+    via_array(3, base_ground[0], tracks["vss"] - TRACK_WIDTH["vss"] / 2, base_ground[1], tracks["vss"] + TRACK_WIDTH["vss"] / 2)
+    taps.append(("vss", base_ground[0]))
 
-    for net, x, y in risers:
-        riser(x, y, tracks[net], 0.7 if net in ("ch", "vss") else 0.5)
+    risers = [entry if len(entry) == 4 else (*entry, 0.7 if entry[0] in ("ch", "vss") else 0.5) for entry in risers]
+    for net, x, y, width in risers:
+        riser(x, y, tracks[net], width, TRACK_WIDTH.get(net, 0.5))
     for net, y in tracks.items():
-        xs = [x for name, x, _ in risers if name == net] + [x for name, x in taps if name == net]
-        track(net, y, min(xs) - 1.0, max(xs) + 1.6)
-    label(METAL4, "ch", min(x for name, x in taps if name == "ch"), tracks["ch"])
-    label(METAL4, "vss", tie_x, tracks["vss"])
+        ends = [(x - width / 2, x + width / 2) for name, x, _, width in risers if name == net]
+        ends += [(x, x) for name, x in taps if name == net]
+        track(net, y, min(low for low, _ in ends) - 1.0, max(high for _, high in ends) + 1.6)
+
+    # Magic gives the wires to an npn13G2 no resistance and ties its terminals to one point of the net, the
+    # label where there is one, so Qa is labelled at the na sense tap and Qb at the mean place of its columns.
+    qa_x = next(x for net, x, *_ in risers if net == "nas")
+    label(METAL3, "xptat_na", qa_x, tracks["nas"])
+    qb_xs = [x for net, x, *_ in q_risers if net == "nq"]
+    label(METAL4, "xptat_nq", sum(qb_xs) / len(qb_xs), tracks["nq"])
 
 
 def main():

@@ -16,7 +16,7 @@ module lna_model(rfin, rfout, en, vdd, vss);
     parameter real a2 = 0.4;
     parameter real a3 = 5.0;
     // Fourth and fifth order: once a2 and a3 cancel, what is left at -30 dBm per tone is theirs
-    // in part, and without them the model's IM3 rose 3.07 dB/dB against the transistors' 2.94.
+    // in part, and without them the model's IM3 grew faster than the transistors'.
     parameter real a4 = 0;
     parameter real a5 = 0;
     parameter real alpha = 0.98 from (0:1.2);

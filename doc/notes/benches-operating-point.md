@@ -15,3 +15,20 @@ at tt_rsil_high_hbt_slow, with gm_re sample 2 at ss_cold_high still failing), so
 ngspice's defaults, under which every sample at tt, slow and fast converges in CI. The cases stay listed
 in signoff/pending. A testbench that reaches the enabled state by a transient from power-down, rather
 than by an operating point, would avoid the search, and is the likely fix.
+
+## After the drawn core's redesign
+
+With the rc extraction, the local base bypass, the buffer's input followers and a PTAT core with a
+resistor tail and wider pgate copies, the enabled operating point failed in many more runs: at slow in
+ac, noise and two_tone, at fast in loops, and in 2 to 3 of 10 mismatch samples of wake and ramp. ngspice's
+fallback, a transient held at the final supplies from zero, either stopped on "timestep too small" or
+finished with the PTAT core off: in a copy of wake's operating point at tt (sample 1) it returned pgate
+at 1.2 V and the emitter at 0 V.
+
+Three causes were found. The dummy HBTs around the Qa and Qb array made the matrix singular once gmin
+stepping was needed, and they are gone (the note on the dummy HBTs). The rc extraction runs the rsil
+units with zero contact resistance (the note on the rc extraction). A seed on pgate (a nodeset near its
+enabled level) and retries from seeds 30 to 100 mV away helped, but which samples failed moved with the
+seed's value, and some failed from every seed, so neither was kept. The PTAT core's redesign for the
+saturation row made the remaining failures likely enough that it was not kept either (the note on the
+PTAT amplifier in saturation).

@@ -1,0 +1,89 @@
+# PTAT error amplifier in saturation
+
+The error amplifier is an NMOS pair (xm1, xm2) on na and nb, with a PMOS mirror load (xml1, xml2) and a
+tail of three units (xnt0 to xnt2) mirrored 2:3 from a pgate copy (xptail into xnb1, xnb2). Its output
+is pgate itself, so xm2's drain sits at pgate's level. The saturation testbench asks every biased MOS for
+50 mV or more of VDS - VDSsat at tt, slow and fast.
+
+## Where the margin goes
+
+The pair's margin is set by the node levels, not by the pair's size. With PSP's VDSsat near 0.86 times the
+overdrive, the margin of xm2 comes to about pgate - na + VTH + 40 mV. Making the pair wider lifts the tail
+by the overdrive it removes, but VDSsat falls by most of that amount, so the pair loses a little margin.
+At ss, 1.08 V, -20 C, na sits at 0.77 V and pgate at 0.50 V, which left 20 mV for xm2.
+
+The tail units have the opposite problem. At ff, 85 C, VDSsat does not fall much under 0.14 V however wide
+the unit is, so the tail node itself must rise. That takes less pair overdrive at fast, and more
+pgate at slow to pay for it.
+
+We ran the saturation testbench (`signoff sim signoff/lna.toml saturation --corner tt,slow,fast
+--schematic`) on variants of ptat_core, keeping every other block as it was. The least PTAT margins were:
+
+| variant | slow, xm2 | fast, xnt0 | fast, xnb1 |
+|---|---|---|---|
+| as drawn before (pgate copies 80u/2u, pair 20u/10u) | 20.4 mV | -19.3 mV | 63.1 mV |
+| pgate copies 1.5 times as wide | 54.0 mV | -18.9 mV | 63.1 mV |
+| pgate copies 2.5 times as wide | 89.5 mV | -18.5 mV | 63.1 mV |
+| 1.5 times, tail and bias units 2 times as wide | 53.6 mV | -1.2 mV | 34.1 mV |
+| 1.5 times, tail and bias units 4 times as wide | 53.3 mV | 8.7 mV | 6.6 mV |
+| 1.5 times, pair 40u/10u | 35.3 mV | 67.7 mV | 63.1 mV |
+
+Wider tail units barely help, and they take the diode xnb1 towards triode, because its VGS falls
+towards the same VDSsat floor. A wider pair is what lifts the tail at fast.
+
+## First candidate, not applied
+
+This candidate widens the pgate copies (xpa, xpb, xpref, xptail) to 200u/2u with 20 fingers, 2.5 times
+the old unit, with the loads xml1 and xml2 at 150u/2u at the same density, so that the mirror node still
+sits at pgate's level. The pair becomes 40u/10u with 4 fingers (400 um2 each). The tail and bias units
+are unchanged. ptat_core.tcl still holds the old sizes, because the candidate fails the wake row at slow
+(below).
+
+The pgate copies outside ptat_core must follow the same density, or they carry 40% of their old current
+(19.5 uA instead of 48.7 uA in base_buffer's xtail at tt). These are base_buffer's xtail and
+xpre1 to xpre7, and startup's xpdetect and xsgref. Without them the operating point at slow did not
+converge at all. The figures below were run with those copies widened 2.5 times in a copy of the
+schematics (scratch configuration scratch/helper_ptat/lna_snap_m.toml).
+
+| corner | least PTAT margin | device |
+|---|---|---|
+| tt | 127.3 mV | xnt0 to xnt2 |
+| slow | 70.8 mV | xm2 (xm1 78.1 mV) |
+| fast | 63.2 mV | xnb1, xnb2 (xnt0 to xnt2 68.2 mV) |
+
+At slow the pair's VGS is then 0.47 V and pgate 0.57 V. The PTAT loop's phase margin from the loops
+testbench on the same configuration is 61.1 deg at tt, 65.3 deg at slow and 57.3 deg at fast.
+
+The wake testbench at slow (`signoff sim CONFIG wake --corner slow --schematic --samples 0`) settles in
+0.959 us with the old core on the same copy of the other blocks, against a limit of 1.0 us. With the
+candidate and the widened copies, the core current does not settle within 5% between 1 and 2.99 us,
+so the row is not measured. Every pgate copy has 2.5 times its gate capacitance, while the kick and
+the amplifier's tail that slew pgate are unchanged, which is the likely cause but was not checked.
+
+## Reference copy
+
+xpref carries 55.9 uA against xpa's 53.6 uA at slow (VDS 1.07 V against 0.31 V), 4.2% more, and the
+widening did not change that. A longer L would reduce it, but at the same W/L a 4 um copy is 400 um wide,
+and every pgate copy in the design would have to follow, so it was left for now.
+
+## Operating point at slow
+
+The operating point at slow is found by gmin stepping from zero, and it does not always converge. In
+30 mismatch samples of gm_re at slow, both the old and the new ptat_core failed in 2 samples (the same
+sample 4) on the same copy of the other blocks. On one failing sample of an earlier run, a nodeset of
+pgate at 0.3 V or 0.57 V let it converge, while 0.8 V did not.
+
+## Second candidate, not kept
+
+The tail units were replaced by one rppd resistor (w = 1.2 um, l = 10.8 um, 9 squares) between the
+pair's sources and the power-down switch, and every pgate copy in every block was made 1.5 times as
+wide (xpa, xpb, xpref at 120u/2u, the loads at 90u/2u, and the copies in the base buffer and the
+startup block). The saturation testbench on that tree, with the capacitance-only core (`signoff sim
+signoff/lna.toml saturation --corner tt,slow,fast`), gave a least margin over every named device of
+122 mV at tt, 53.2 mV at slow (xm1) and 66.2 mV at fast, and ac, noise and the wake at the nominal corners
+held their rows.
+
+It was not kept, because the whole LNA's operating point then failed in mismatch samples: gm_re's slow
+sample 1 from every starting point tried, and 3 of 10 samples of wake and of ramp at slow (same run). The
+PTAT core as drawn before keeps its 20 mV at slow and its tail units in triode at fast, and the
+saturation row stays open in signoff/pending with these three attempts.

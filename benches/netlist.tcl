@@ -215,3 +215,23 @@ proc netlist::probe_emitters {path out top devices} {
     close $handle
     return [expr {$prefix eq "" ? "vprobe" : "$prefix.vprobe"}]
 }
+
+# The MODEL instances of a flat cell's INSTANCES whose first three nodes, each piece NET__* taken as
+# NET, are NETS in either order of drain and source: {name nodes} with the nodes put in NETS' order
+proc netlist::on_nets {instances model nets} {
+    set found {}
+    foreach instance $instances {
+        lassign $instance name nodes child
+        if {$child ne $model} {
+            continue
+        }
+        set three [lrange $nodes 0 2]
+        set bare [lmap node $three {regsub {__.*$} $node ""}]
+        if {$bare eq $nets} {
+            lappend found [list $name $three]
+        } elseif {$bare eq [lreverse $nets]} {
+            lappend found [list $name [lreverse $three]]
+        }
+    }
+    return $found
+}

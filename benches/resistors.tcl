@@ -11,26 +11,11 @@ source [file join $here netlist.tcl]
 
 # the pieces of a flat cell's nets that the MOS devices on nets {drain gate source} touch at TERMINAL
 proc mos_node {instances model nets terminal} {
-    set found {}
-    foreach instance $instances {
-        lassign $instance name nodes child
-        if {$child ne $model} {
-            continue
-        }
-        set bare {}
-        foreach node [lrange $nodes 0 2] {
-            lappend bare [regsub {__.*$} $node ""]
-        }
-        if {$bare eq $nets} {
-            lappend found [lindex $nodes $terminal]
-        } elseif {$bare eq [lreverse $nets]} {
-            lappend found [lindex $nodes [expr {2 - $terminal}]]
-        }
-    }
+    set found [lsort -unique [lmap device [netlist::on_nets $instances $model $nets] {lindex $device 1 $terminal}]]
     if {[llength $found] == 0} {
         error "no $model on nets [join $nets {, }]"
     }
-    return [lsort -unique $found]
+    return $found
 }
 
 # unit counts from the schematics

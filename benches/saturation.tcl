@@ -69,20 +69,9 @@ proc resolve {subckts schematic path} {
     foreach node [lrange [lindex $device 1] 0 2] {
         lappend nets [expr {[dict exists $map $node] ? [dict get $map $node] : "${part}_$node"}]
     }
-    set matches {}
-    foreach instance [dict get $subckts $cell instances] {
-        lassign $instance flat nodes flatmodel
-        if {$flatmodel ne $model} {
-            continue
-        }
-        set bare {}
-        foreach node [lrange $nodes 0 2] {
-            lappend bare [regsub {__.*$} $node ""]
-        }
-        if {$bare eq $nets || $bare eq [lreverse $nets]} {
-            lappend matches [device_name $prefix$flat $model]
-        }
-    }
+    set matches [lmap device [netlist::on_nets [dict get $subckts $cell instances] $model $nets] {
+        device_name $prefix[lindex $device 0] $model
+    }]
     if {[llength $matches] == 0} {
         error "no $model in the flat $cell on nets [join $nets {, }] for $path"
     }

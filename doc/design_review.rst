@@ -227,8 +227,8 @@ resistance, and from the change that followed it.
        and nb read on lines of their own, and na and nq labelled where Qa and Qb take their current
        (the note on the resistor arrays). ``signoff/lna_core.toml`` extracts the core with
        ``parasitics = "rc"``.
-     - ``resistors`` and ``core_loop`` in ``signoff/lna_core.toml`` (R_REF over R_PTAT -0.46%, R_E's
-       wiring 1.04%, CIRUN). The whole LNA's rows run on the capacitance-only extraction, a tool item
+     - ``resistors`` and ``core_loop`` in ``signoff/lna_core.toml`` (R_REF over R_PTAT -0.47%, R_E's
+       wiring 1.04%, CI run of 643cf29). The whole LNA's rows run on the capacitance-only extraction, a tool item
        in ``signoff/pending`` (row 38)
    * - 33
      - Wiring cannot stay under 1% of each unit once the contacts count: Magic's 15 ohm a cut gives a

@@ -79,11 +79,24 @@ to be run by hand beforehand.
 | `make plots` | the datasheet's curves from `build/sweeps` | gnuplot (installed if missing) |
 | `make datasheet` | the datasheet and the headline table below, from a whole run (`FROM=` a clone that `.ci/run` ran in) | tcllib (installed if missing) |
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. It takes about 20 to 30
-minutes on 8 cores, a figure from earlier CI runs on the project's machine that was not measured again
-for this change. `make` took 2 minutes 14 seconds on a fresh clone of this change (the same machine,
-shared with other jobs), and one testbench at one corner, such as `signoff sim signoff/lna.toml ac
---corner tt`, takes from seconds to a few minutes. `make sweeps` took 41 minutes at commit 1ea275e.
+`make check` is the test command, and `.ci/run` calls it on a clean clone. `.ci/run` took 16 minutes
+on 8 cores for commit 643cf29, `signoff run signoff/lna.toml` 11 minutes of that for its rows and 5 for its
+faults. `make` takes about 2 minutes, and one testbench at one corner, such as `signoff sim
+signoff/lna.toml ac --corner tt`, from seconds to a few minutes. `make sweeps` took 41 minutes at commit
+1ea275e. The testbenches of that CI run, every corner and sample added up (from the run folders' file
+times):
+
+| Testbench | Runs | Minutes, all runs | Minutes, longest run |
+|---|---|---|---|
+| wake | 33 | 31 | 1.3 |
+| function | 3 | 14 | 4.8 |
+| two_tone | 3 | 14 | 5.2 |
+| model | 3 | 11 | 4.2 |
+| ramp | 30 | 6 | 0.5 |
+| re_sweep (eight points at once) | 1 | 2.1 | 2.1 |
+| gm_re | 90 | 2.1 | 0.2 |
+| flow | 1 | 1.2 | 1.2 |
+| loops, ac, noise, saturation, logic, reset | 14 | 1.2 | 0.4 |
 
 The figures come from these netlists:
 
@@ -117,18 +130,18 @@ HBT section as the datasheet lists them.
 
 <!-- headline table: typed out by make datasheet -->
 
-From the signoff run on commit ff16e50, finished 2026-12-24 19:58 UTC, which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+From the signoff run on commit 643cf29, finished 2026-12-25 03:26 UTC, which ended SIGNOFF OPEN on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -24.62 | -16.66 | -22.74 | met |
-| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 19.47 | 18.3 | 15.88 | met |
-| NF at 2.44 GHz | at most 5 dB | 3.068 | 2.324 | 4.051 | met |
-| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.195 | -1.295 | 0.694 | met |
-| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3124 to 0.3491 | 0.3183 to 0.362 | 0.3093 to 0.3405 | met |
-| wake, en to core current within 5% | at most 1.0 us | 0.1977 | 0.5487 | 0.1756 | met |
-| supply power, enabled | at most 1.6 mW | 1.287 |  |  | met |
-| power-down current, stretch | at most 100 nA |  |  | 553.7 | missed (stretch) |
+| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -26.45 | -17.1 | -21.24 | met |
+| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 19.17 | 18.06 | 15.75 | met |
+| NF at 2.44 GHz | at most 5 dB | 3.105 | 2.357 | 4.101 | met |
+| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.256 | -1.227 | 0.607 | met |
+| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3125 to 0.3513 | 0.3201 to 0.3632 | 0.3078 to 0.3434 | met |
+| wake, en to core current within 5% | at most 1.0 us | 0.2466 | 0.631 | 0.2049 | met |
+| supply power, enabled | at most 1.6 mW | 1.392 |  |  | met |
+| power-down current, stretch | at most 100 nA |  |  | 410 | missed (stretch) |
 
 <!-- end of headline table -->
 

@@ -27,7 +27,7 @@ The array was redrawn as columns of rsil units joined pad to pad on Metal1:
 
 Magic ties an npn13G2's terminals to one point of the net, without the wire between. Without a label that
 point was the drain of the na clamp, 47 ohm down its single contact, and R_PTAT as the loop saw it read
-1620 ohm where the chain was 1675 (57 units then). The nets na and nq are now labelled where Qa and Qb take their current,
+1620 ohm where the chain was 1675. The nets na and nq are now labelled where Qa and Qb take their current,
 so the extraction places them there.
 
 ## Figures
@@ -39,8 +39,8 @@ reads the voltage where the circuit reads it (benches/resistors.tcl):
 |---|---|---|---|
 | R_E | 14.85 ohm | 14.38 ohm | +3.24% |
 | R_REF | 176.3 ohm | 172.5 ohm | +2.18% |
-| R_PTAT (56 units), between the amplifier's gates | 1653.0 ohm | 1610.4 ohm | +2.64% |
-| R_REF / R_PTAT | | | -0.46% |
+| R_PTAT, between the amplifier's gates | 1682.7 ohm | 1639.2 ohm | +2.65% |
+| R_REF / R_PTAT | | | -0.47% |
 
 Magic counts the rsil contacts itself (the units are written with postsim=1), and its 15 ohm a cut gives
 every unit about 0.6 ohm more than the model's own contact term. That offset is common to all three, so

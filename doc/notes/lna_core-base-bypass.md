@@ -20,21 +20,23 @@ block. Every testbench that includes lna.spice carries them. The ac testbench sw
 
 ## Figures
 
-| run | tt | slow | fast |
+From the CI run of commit 643cf29 (ac testbench, capacitance-only core):
+
+| | tt | slow | fast |
 |---|---|---|---|
-| mu, least from 10 MHz to 100 GHz (`ac`) | 1.0121 at 10 MHz | 1.0121 at 10 MHz | 1.0121 at 10 MHz |
-| S11, worst 2.35 to 2.50 GHz (`ac`) | -19.4 dB | -17.8 dB | -20.3 dB |
+| mu, least from 10 MHz to 100 GHz | 1.012 at 10 MHz | 1.012 at 10 MHz | 1.012 at 10 MHz |
+| S11, worst 2.35 to 2.50 GHz | -26.45 dB | -17.10 dB | -21.24 dB |
 
-`signoff sim signoff/lna.toml base_z --corner tt` drives the core's base pin with the wires at half and
-twice the estimate:
+`signoff sim signoff/lna.toml base_z --corner tt,slow,fast` on the same commit drives the core's base
+pin with the wires at half and twice the estimate. abs(Z) into the pin, tt / slow / fast:
 
-| wires | largest abs(Z) from 0.1 to 20 GHz | abs(Z) at 2.44 GHz | abs(Z) at 4.88 GHz |
+| wires | largest from 0.1 to 20 GHz | at 2.44 GHz | at 4.88 GHz |
 |---|---|---|---|
-| half | 27.7 ohm | 2.4 ohm | 7.2 ohm |
-| twice | 30.7 ohm | 14.3 ohm | 27.9 ohm |
+| half | 25.4 / 23.0 / 28.4 ohm | 2.4 / 2.5 / 2.2 ohm | 7.0 / 6.9 / 7.0 ohm |
+| twice | 25.2 / 22.8 / 28.2 ohm | 12.8 / 11.9 / 13.3 ohm | 21.3 / 16.8 / 25.9 ohm |
 
-Both runs are on the extracted core with the wires of this note, before the base buffer's input followers
-and the PTAT tail resistor went in.
+The largest values sit at the sweep's low end, where the buffer's output and C_B set the pin; nothing
+peaks near the band at either inductance.
 
 ## A ground wire in the input loop
 

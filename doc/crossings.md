@@ -4,7 +4,9 @@ The corners of the sign-off pair the process with the supply and temperature tha
 crossings below pair them the other way, and set the passives against the transistors. Each block's
 shortest testbench runs at each of them, outside CI, with `make crossings` (gm_re with 30 mismatch
 samples, loops, wake with 10 samples for its own row, ac and two_tone). The figures below come from the
-run of `make crossings` on commit 02f563b, with the core extracted from its layout.
+run of `make crossings` on commit 1de7838, with the core extracted from its layout (capacitance only, as
+in signoff/lna.toml), the base buffer with its input followers, and the wire inductances of
+circuits/lna.spice. "void" marks a run whose operating point did not converge.
 
 | Crossing | Process | vdd | Temperature | rsil | cap_cmim | HBT |
 |---|---|---|---|---|---|---|
@@ -19,19 +21,18 @@ run of `make crossings` on commit 02f563b, with the core extracted from its layo
 
 | Row | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | tt_rsil_low_hbt_fast | tt_rsil_high_hbt_slow |
 |---|---|---|---|---|---|---|---|
-| S11, dB | -10 or less | -16.8 | -27.1 | -22.4 | -20.0 | -20.7 | -28.8 |
-| gain, dB | 10 or more | 18.4 | 15.4 | 15.9 | 18.6 | 18.1 | 18.0 |
-| IIP3, dBm | -3 or more | -1.15 | +1.45 | +0.62 | -0.40 | +0.63 | +0.04 |
-| gm R_E, 30 samples | 0.30 to 0.37 | 0.317 to 0.361 (29) | 0.311 to 0.342 | 0.308 to 0.339 | 0.309 to 0.353 | 0.310 to 0.347 | 0.314 to 0.351 |
-| gm R_E, mean | | 0.339 | 0.325 | 0.324 | 0.332 | 0.328 | 0.332 |
-| wake, us | 1.0 or less | 0.25 | 0.52 | 0.22 | 0.19 | 0.20 | 0.20 |
-| wake, 10 samples, us | 1.0 or less | 0.19 to 0.52 (9) | 0.31 to 0.57 | 0.21 to 0.49 | 0.14 to 0.62 | 0.20 to 0.50 | 0.20 to 0.50 (9) |
-| wake after a 125 ns gap, us | 1.0 or less | 0.26 | 0.55 | 0.20 | 0.21 | 0.27 | 0.24 |
-| supply power, mW | | 1.51 | 1.31 | 1.09 | 1.26 | 1.46 | 1.15 |
-| PTAT loop phase margin, deg | 45 or more | 66.1 | 71.6 | 63.1 | 62.4 | 65.6 | 62.5 |
-| buffer loop phase margin, deg | 45 or more | 78.5 | 76.5 | 77.1 | 53.3 | 79.5 | 73.0 |
-| mu, least | 1 or more | 1.012 | 1.012 | 1.012 | 1.012 | 1.012 | 1.012 |
-| power-down current, nA | | 10 | 77 | 525 | 33 | 35 | 36 |
+| S11, dB | -10 or less | -17.3 | -25.6 | -21.2 | -20.6 | void | -29.2 |
+| gain, dB | 10 or more | 18.1 | 15.2 | 15.8 | 18.5 | void | 17.8 |
+| IIP3, dBm | -3 or more | -1.06 | +1.51 | +0.68 | -0.44 | +0.64 | +0.11 |
+| gm R_E, 30 samples | 0.30 to 0.37 | 0.318 to 0.361 | 0.310 to 0.346 | 0.309 to 0.344 | 0.312 to 0.353 | 0.310 to 0.349 | 0.314 to 0.353 |
+| wake, us | 1.0 or less | 0.31 | 0.39 | 0.27 | **1.97** | void | 0.24 |
+| wake, 10 samples, us | 1.0 or less | 0.29 to 0.49 | 0.37 to 0.56 | 0.26 to 0.47 | **1.91 to 1.99** | 0.25 to 0.48 | 9 of 10, one void |
+| wake after a 125 ns gap, us | 1.0 or less | 0.31 | 0.40 | 0.26 | **1.84** | void | 0.24 |
+| supply power, mW | | 1.63 | 1.42 | 1.18 | 1.35 | void | 1.25 |
+| PTAT loop phase margin, deg | 45 or more | void | 75.5 | 68.5 | 68.0 | 70.6 | 68.9 |
+| buffer loop phase margin, deg | 45 or more | void | 54.0 | 52.3 | **40.7** | 54.5 | 49.4 |
+| mu, least to 100 GHz | 1 or more | 1.012 | 1.012 | 1.012 | 1.012 | void | 1.012 |
+| power-down current, nA | | 8 | 52 | 387 | 24 | void | 24 |
 
 ## Cases found here
 
@@ -47,3 +48,11 @@ gmin and source stepping fail and its transient fallback leaves the enabled circ
 wake testbench's final current is wrong and its gap measure finds nothing. Every sample at tt, slow and fast converges. Raised iteration limits
 converged these three but lost others in a second run (see the note on the enabled operating point),
 so the limits stay at ngspice's defaults and the cases are listed in signoff/pending.
+
+The run on commit 1de7838 found the base buffer's fast mode at 40.7 deg of phase margin at
+ff_cold_high, crossing over at 4.4 MHz (53 deg before the buffer's input followers went in), and the
+wake there at 1.91 to 1.99 us, twice its limit. Over the crossings the fast mode now crosses over at 2.1
+to 4.4 MHz. At tt, slow and fast it keeps 52 to 54 deg and the wake 0.2 to 0.65 us. Why the wake at
+ff_cold_high takes 2 us was not run down; it is listed in signoff/pending. The operating point did not
+converge in ac and in wake at tt_rsil_low_hbt_fast, in loops at ss_cold_high, and in wake sample 1 at
+tt_rsil_high_hbt_slow (the note on the enabled operating point).

@@ -75,6 +75,43 @@ proc command::run {deck} {
     return $text
 }
 
+# command::run, and once more with node shunts of 10 Gohm in place of the header's when the first run's
+# operating point failed: ngspice's search fails in some mismatch samples of the extraction with wiring
+# resistance and converges with other shunts (the note on the rc extraction's operating point). The first
+# run's log is kept beside the deck as NAME.first.log.
+proc command::run_retrying {deck} {
+    if {![catch {run $deck} text]} {
+        return $text
+    }
+    set first $text
+    set folder [file dirname $deck]
+    set stem [file rootname [file tail $deck]]
+    file rename -force [file join $folder $stem.log] [file join $folder $stem.first.log]
+    set handle [open $deck r]
+    set body [read $handle]
+    close $handle
+    if {![regexp {\.include "([^"]*header\.spice)"} $body -> header]} {
+        error "$first; no header to retry with in $deck"
+    }
+    set handle [open $header r]
+    set options [read $handle]
+    close $handle
+    if {[regsub {rshunt=\S+} $options rshunt=1e10 options] != 1} {
+        error "$first; no rshunt option in $header to retry with"
+    }
+    set retry [file join $folder header.retry.spice]
+    set handle [open $retry w]
+    puts -nonewline $handle $options
+    close $handle
+    set handle [open $deck w]
+    puts -nonewline $handle [string map [list $header $retry] $body]
+    close $handle
+    if {[catch {run $deck} text]} {
+        error "$first; again with 10 Gohm node shunts: $text"
+    }
+    return $text
+}
+
 # an error for a log with any ngspice error, a failed measure, or no analysis at all
 proc command::check_log {text log} {
     variable error_pattern

@@ -16,6 +16,8 @@ namespace eval fit {
 
     # loop series capacitance searched over, and the finite DC gain of the loop
     variable loop_range {1e-10 1e-2}
+    # C_LF's series resistance searched over, ohm: the wiring of C_E on the extraction with resistance
+    variable r_s_range {0.0 20.0}
     variable r_loop 1e6
 }
 
@@ -184,7 +186,10 @@ proc fit::choke_impedance {f} {
 proc fit::baseband_impedance {f parameters} {
     variable pi
     set w [expr {2 * $pi * $f}]
-    set network [inv [list [expr {1.0 / [dict get $parameters r_lf]}] [expr {$w * [dict get $parameters c_lf]}]]]
+    # C_LF's branch: the capacitor behind its series resistance r_s
+    set r_s [expr {[dict exists $parameters r_s] ? [dict get $parameters r_s] : 0.0}]
+    set branch [add [list $r_s 0.0] [inv [list 0.0 [expr {$w * [dict get $parameters c_lf]}]]]]
+    set network [inv [add [list [expr {1.0 / [dict get $parameters r_lf]}] 0.0] [inv $branch]]]
     set loop [inv [list [expr {1.0 / [dict get $parameters r_loop]}] [expr {$w * [dict get $parameters c_loop]}]]]
     add $network $loop
 }
@@ -308,13 +313,15 @@ proc fit::base {carrier harmonic} {
     return $tank
 }
 
-# R_LF and C_LF for one loop capacitance, over rows {f re im}, and the worst relative error
-proc fit::baseband_at {rows parameters c_loop} {
+# R_LF and C_LF for one loop capacitance and one series resistance r_s of C_LF, over rows {f re im},
+# and the worst relative error
+proc fit::baseband_at {rows parameters c_loop {r_s 0.0}} {
     variable pi
     variable r_loop
-    set trial [dict merge $parameters [dict create r_lf 1.0 c_lf 0.0 r_loop $r_loop c_loop $c_loop]]
+    set trial [dict merge $parameters [dict create r_lf 1.0 c_lf 0.0 r_s 0.0 r_loop $r_loop c_loop $c_loop]]
     set conductance {}
     set capacitance {}
+    set admittances {}
     foreach row $rows {
         lassign $row f re im
         set w [expr {2 * $pi * $f}]
@@ -325,14 +332,40 @@ proc fit::baseband_at {rows parameters c_loop} {
         set y [inv $network]
         lappend conductance [list [lindex $y 0] 1.0]
         lappend capacitance [list [lindex $y 1] $w]
+        lappend admittances [list $w $y]
     }
     lassign [least_squares $conductance] g
     lassign [least_squares $capacitance] c
+    # With r_s, y = G + 1/(r_s + 1/(jwC)): C from the branch's reactance with G held, then G from the
+    # real part with C held, a few times over
+    if {$r_s > 0 && $c > 0} {
+        for {set pass 0} {$pass < 8} {incr pass} {
+            set top 0.0
+            set bottom 0.0
+            foreach item $admittances {
+                lassign $item w y
+                set z [inv [sub $y [list $g 0.0]]]
+                set top [expr {$top - [lindex $z 1] / $w}]
+                set bottom [expr {$bottom + 1.0 / ($w * $w)}]
+            }
+            if {$top <= 0} {
+                return [list inf {}]
+            }
+            set c [expr {$bottom / $top}]
+            set sum 0.0
+            foreach item $admittances {
+                lassign $item w y
+                set sum [expr {$sum + [lindex $y 0] - [lindex [inv [list $r_s [expr {-1.0 / ($w * $c)}]]] 0]}]
+            }
+            set g [expr {$sum / [llength $admittances]}]
+        }
+    }
     if {$g <= 0} {
         return [list inf {}]
     }
     dict set trial r_lf [expr {1.0 / $g}]
     dict set trial c_lf [expr {max($c, 0.0)}]
+    dict set trial r_s $r_s
     set worst 0.0
     foreach row $rows {
         lassign $row f re im
@@ -342,34 +375,59 @@ proc fit::baseband_at {rows parameters c_loop} {
     return [list $worst $trial]
 }
 
-# the baseband network over rows {f re im}: a golden-section search of the loop capacitance
-# on a log scale, with R_LF and C_LF fitted at each step
-proc fit::baseband {rows parameters} {
-    variable loop_range
-    lassign $loop_range low high
-    set a [expr {log10($low)}]
-    set b [expr {log10($high)}]
+# the least of f(x) for x from a to b by a golden-section search; f is a command prefix
+proc fit::golden {a b steps f} {
     set ratio [expr {(sqrt(5.0) - 1) / 2}]
     set c [expr {$b - $ratio * ($b - $a)}]
     set d [expr {$a + $ratio * ($b - $a)}]
-    set fc [lindex [baseband_at $rows $parameters [expr {10 ** $c}]] 0]
-    set fd [lindex [baseband_at $rows $parameters [expr {10 ** $d}]] 0]
-    for {set step 0} {$step < 60} {incr step} {
+    set fc [{*}$f $c]
+    set fd [{*}$f $d]
+    for {set step 0} {$step < $steps} {incr step} {
         if {$fc < $fd} {
             set b $d
             set d $c
             set fd $fc
             set c [expr {$b - $ratio * ($b - $a)}]
-            set fc [lindex [baseband_at $rows $parameters [expr {10 ** $c}]] 0]
+            set fc [{*}$f $c]
         } else {
             set a $c
             set c $d
             set fc $fd
             set d [expr {$a + $ratio * ($b - $a)}]
-            set fd [lindex [baseband_at $rows $parameters [expr {10 ** $d}]] 0]
+            set fd [{*}$f $d]
         }
     }
-    lassign [baseband_at $rows $parameters [expr {10 ** (($a + $b) / 2)}]] worst trial
+    return [expr {($a + $b) / 2}]
+}
+
+proc fit::baseband_worst_at {rows parameters r_s exponent} {
+    lindex [baseband_at $rows $parameters [expr {10 ** $exponent}] $r_s] 0
+}
+
+# the loop capacitance for one r_s, searched on a log scale, with R_LF and C_LF fitted at each step
+proc fit::baseband_loop {rows parameters r_s} {
+    variable loop_range
+    lassign $loop_range low high
+    set best [golden [expr {log10($low)}] [expr {log10($high)}] 60 \
+        [list fit::baseband_worst_at $rows $parameters $r_s]]
+    baseband_at $rows $parameters [expr {10 ** $best}] $r_s
+}
+
+proc fit::baseband_worst_for {rows parameters r_s} {
+    lindex [baseband_loop $rows $parameters $r_s] 0
+}
+
+# the baseband network over rows {f re im}: C_LF's series resistance searched over r_s_range, and for
+# each the loop capacitance; the network without it is kept where it does as well
+proc fit::baseband {rows parameters} {
+    variable r_s_range
+    lassign [baseband_loop $rows $parameters 0.0] worst trial
+    set r_s [golden {*}$r_s_range 30 [list fit::baseband_worst_for $rows $parameters]]
+    lassign [baseband_loop $rows $parameters $r_s] series_worst series_trial
+    if {$series_trial ne "" && $series_worst < $worst} {
+        set worst $series_worst
+        set trial $series_trial
+    }
     if {$trial eq ""} {
         error "the baseband network has no positive resistance"
     }
@@ -460,7 +518,7 @@ proc fit::wake {rows final threshold} {
 # the ".model" line of the fitted model
 proc fit::model_line {name parameters} {
     set words [list .model $name lna_model]
-    foreach key {i_bias a1 a2 a3 a4 a5 alpha q1 q2 q3 r_b g_t l_t c_t c_c c_x g_x l_ch r_dc r_p r_lf c_lf c_loop r_loop l_out c_out g_out g_noise tau v_on i_rest i_off} {
+    foreach key {i_bias a1 a2 a3 a4 a5 alpha q1 q2 q3 r_b g_t l_t c_t c_c c_x g_x l_ch r_dc r_p r_lf c_lf r_s c_loop r_loop l_out c_out g_out g_noise tau v_on i_rest i_off} {
         if {![dict exists $parameters $key]} {
             error "no fitted value for $key"
         }

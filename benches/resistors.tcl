@@ -3,6 +3,8 @@
 # The core's netlist is kept to its resistors, each Qa and Qb junction shorted, and a current is forced
 # where the circuit forces it: into ch for R_E, into xpref's drain for R_REF, and into both mirror drains
 # for R_PTAT, whose figure is read between the error amplifier's two gates, as the loop sees it.
+# Then the wiring of the base bypass and of C_E: 1 mA shared among the units' bottom plates and
+# returned from the star, and for C_E also shared among its top plates and returned from ch.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -70,6 +72,25 @@ if {[catch {
     set sense_b [lindex [mos_node $instances sg13_lv_nmos {xptat_mirror xptat_nb xptat_tail} 1] 0]
     set sense_a [lindex [mos_node $instances sg13_lv_nmos {ea xptat_na xptat_tail} 1] 0]
 
+    # the MIM units of the base bypass (top plate on the input devices' base) and of C_E (on ch)
+    set bypass {}
+    set ce {}
+    foreach instance $instances {
+        lassign $instance name nodes child
+        if {$child ne "cap_cmim"} {
+            continue
+        }
+        lassign $nodes top bottom
+        if {[string match xin_bi* $top]} {
+            lappend bypass $bottom
+        } elseif {[string match ch* $top]} {
+            lappend ce [list $top $bottom]
+        }
+    }
+    if {[llength $bypass] == 0 || [llength $ce] == 0} {
+        error "no base bypass or C_E units found among the core's cap_cmim"
+    }
+
     set re_units [count cb_input.spice {^xre\d+ }]
     set ref_units [count ptat_core.spice {^xrr\d+ }]
     set ptat_units [count ptat_core.spice {^xrp\d+ }]
@@ -86,6 +107,18 @@ if {[catch {
     puts $out "iref vss $force_ref dc 0"
     puts $out "ia vss $force_a dc 0"
     puts $out "ib vss $force_b dc 0"
+    set index 0
+    foreach bottom $bypass {
+        puts $out "ibypass$index vss $bottom dc 0"
+        incr index
+    }
+    set index 0
+    foreach unit $ce {
+        lassign $unit top bottom
+        puts $out "icebottom$index vss $bottom dc 0"
+        puts $out "icetop$index ch $top dc 0"
+        incr index
+    }
     puts $out "* one unit as the schematic has it, contacts in its model"
     puts $out "xunit unit 0 0 rsil w=2u l=7u"
     puts $out "iunit 0 unit dc 1m"
@@ -99,6 +132,26 @@ if {[catch {
     puts $out "alter iref dc = 0"
     puts $out "alter ia dc = 1m"
     puts $out "alter ib dc = 1m"
+    puts $out "op"
+    puts $out "alter ia dc = 0"
+    puts $out "alter ib dc = 0"
+    set share [expr {1e-3 / [llength $bypass]}]
+    for {set index 0} {$index < [llength $bypass]} {incr index} {
+        puts $out "alter ibypass$index dc = $share"
+    }
+    puts $out "op"
+    for {set index 0} {$index < [llength $bypass]} {incr index} {
+        puts $out "alter ibypass$index dc = 0"
+    }
+    set share [expr {1e-3 / [llength $ce]}]
+    for {set index 0} {$index < [llength $ce]} {incr index} {
+        puts $out "alter icebottom$index dc = $share"
+    }
+    puts $out "op"
+    for {set index 0} {$index < [llength $ce]} {incr index} {
+        puts $out "alter icebottom$index dc = 0"
+        puts $out "alter icetop$index dc = $share"
+    }
     puts $out "op"
     puts $out "let unit_ohm = op1.v(unit)/1m"
     puts $out "let re_ohm = op2.v(ch)/1m"
@@ -115,6 +168,15 @@ if {[catch {
     puts $out "let ratio_error_pct = 100*((ref_ohm/ptat_ohm)/(ref_schematic_ohm/ptat_schematic_ohm) - 1)"
     puts $out "print unit_ohm re_ohm re_schematic_ohm re_extracted_pct re_wiring_pct"
     puts $out "print ref_ohm ref_schematic_ohm ref_extracted_pct ptat_ohm ptat_schematic_ohm ptat_extracted_pct ratio_error_pct"
+    # the mean voltage of the plates over the 1 mA that they share
+    foreach {figure plot nodes reference} [list bypass_return_ohm op5 $bypass {} \
+            ce_return_ohm op6 [lmap unit $ce {lindex $unit 1}] {} \
+            ce_feed_ohm op7 [lmap unit $ce {lindex $unit 0}] ch] {
+        set sum [join [lmap node $nodes {string cat "$plot.v($node)"}] " + "]
+        set offset [expr {$reference eq "" ? "" : " - $plot.v($reference)"}]
+        puts $out "let $figure = (($sum)/[llength $nodes]$offset)/1m"
+    }
+    puts $out "print bypass_return_ohm ce_return_ohm ce_feed_ohm"
     puts $out ".endc"
     puts $out ".end"
     close $out

@@ -7,7 +7,8 @@ that cross blocks. Both rounds worked by hand and from the kit's model files. Ea
 the testbench or run that covers it in this project. A finding marked *open* is listed in
 ``signoff/pending``. Rows 16 to 27 come from the review of the first cut, whose figures were measured on
 it, and from drawing the core. Rows 32 to 40 come from the review of the drawn core with its wiring
-resistance, and from the change that followed it.
+resistance, and from the change that followed it, and rows 41 to 43 from simulating the whole LNA on
+that extraction.
 
 .. list-table::
    :header-rows: 1
@@ -262,9 +263,9 @@ resistance, and from the change that followed it.
      - serious
      - The buffer's inputs are lifted by matched PMOS followers and its output stage takes its cascode
        bias from a PMOS diode (the note on the buffer in saturation). The PTAT core is *open*: a
-       resistor tail with wider pgate copies met the row at every corner but left the operating point
-       failing in mismatch samples, and two earlier candidates failed gm_re or the wake (the note on
-       the PTAT amplifier in saturation).
+       resistor tail with wider pgate copies met the row at every corner, but its current does not
+       follow the branch current, and the amplifier's offset then spread gm R_E past its row; two
+       earlier candidates failed gm_re or the wake (the note on the PTAT amplifier in saturation).
      - the project's row ``saturation``, 50 mV or more at tt, slow and fast, listed in
        ``signoff/pending`` with its attempts
    * - 37
@@ -280,10 +281,9 @@ resistance, and from the change that followed it.
        and ngspice's fallback, a transient from zero, either failed or finished with the PTAT core off.
      - serious
      - The dummy HBTs around the Qa and Qb array, whose internal nodes made the matrix singular in gmin
-       stepping, are gone. The rc extraction runs the rsil units with zero contact resistance, so the
-       whole LNA is simulated on the capacitance-only extraction and the rc requirement stands as a
-       tool item, and the PTAT redesign was not kept (the notes on the operating point, the dummy HBTs
-       and the rc extraction).
+       stepping, are gone. The rc extraction runs the rsil units with zero contact resistance, which
+       row 43 answers, and the PTAT redesign was not kept (the notes on the operating point, the dummy
+       HBTs and the rc extraction).
      - every row at tt, slow and fast and every mismatch sample in CI
    * - 39
      - The rc core takes a two-tone run from 180 to 290 s, and re_sweep ran its eight points one
@@ -299,3 +299,34 @@ resistance, and from the change that followed it.
      - Every target that simulates the core depends on the layout, and the README says how to run
        each command and what it needs.
      - ``.ci/run`` on a clean clone
+   * - 41
+     - The base bypass's bottom plates returned to the star along the 3 um Metal4 vss track and a
+       0.7 um Metal3 riser, 31.7 ohm on the rc extraction, which capacitance alone had hidden. The
+       noise figure rose by about 0.7 dB at every corner against the capacitance-only extraction.
+     - serious
+     - A 20 um TopMetal2 strap from the bottom plates to the star, with full via arrays at both ends:
+       2.0 ohm (the note on the base bypass).
+     - ``resistors`` in ``signoff/lna_core.toml`` prints ``bypass_return_ohm`` on the rc extraction; the
+       noise figures of the note come from a signoff run on a copy, since ``signoff/lna.toml`` runs the
+       capacitance-only extraction (row 43)
+   * - 42
+     - C_E's plates sat 8 to 34 ohm from the star and from ch, through Via1 and Via2 taps of three
+       9 ohm cuts and a 1.5 um ch track; the model's baseband fit, which takes C_E as a capacitor,
+       missed by 3.3% against its 1%.
+     - serious
+     - C_E's feet join the TopMetal2 strap; the ch track is 5 um wide and R_E's ch bar carries a 9 by 3
+       array at each via level: 2.5 to 3.0 ohm and 7.7 to 12.9 ohm (the note on the base bypass). The
+       model's C_LF gains a fitted series resistance, 6.9 ohm at tt on the rc data of a copy, 0 on the
+       capacitance-only extraction (the note on the model's baseband network).
+     - ``resistors`` in ``signoff/lna_core.toml`` prints ``ce_return_ohm`` and ``ce_feed_ohm``; the
+       model's fit with r_s was run on the rc data of a copy (the note on the model's baseband network)
+   * - 43
+     - On the rc extraction every rsil unit runs the kit's model with zero contact resistance, whose
+       zero-ohm branches made the whole LNA's operating point fail in about one mismatch sample in ten.
+     - serious
+     - *open*: node shunts of 1 Gohm instead of 1 Tohm made all 90 gm_re samples converge, but a ramp
+       sample, a wake sample and two faulted runs still failed in full runs, so the whole LNA stays on
+       the capacitance-only extraction; gm_re and saturation retry a failed operating point once with
+       10 Gohm shunts (the note on the rc extraction's operating point).
+     - ``signoff/lna_core.toml`` on the rc extraction (``resistors``, ``core_loop``); listed in
+       ``signoff/pending``

@@ -86,6 +86,7 @@ CLAMP_BRANCH = SIZES["xoffna"]
 GATPOLY, CONT, METAL1, VIA1, METAL2 = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1, NWELL = (125, 0), (126, 0), (31, 0)
+TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 
@@ -146,6 +147,26 @@ def via_array(level, x1, y1, x2, y2):
             box(VIAS[level], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
+def top_via_array(layer, size, pitch, inset, x1, y1, x2, y2):
+    """TopVia1 or TopVia2 filling a rectangle, inset from its edges by the metals' enclosure."""
+    columns = max(1, int((x2 - x1 - 2 * inset - size) / pitch) + 1)
+    rows = max(1, int((y2 - y1 - 2 * inset - size) / pitch) + 1)
+    left = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            cx, cy = nm(left + column * pitch) / 1000, nm(bottom + row * pitch) / 1000
+            box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def up_to_topmetal2(x1, y1, x2, y2):
+    """Metal5 to TopMetal2 over a rectangle: TopMetal1 and TopMetal2 plates with full via arrays."""
+    for layer in (METAL5, TOPMETAL1, TOPMETAL2):
+        box(layer, x1, y1, x2, y2)
+    top_via_array(TOPVIA1, 0.42, 0.84, 0.42, x1, y1, x2, y2)
+    top_via_array(TOPVIA2, 0.9, 1.96, 0.5, x1, y1, x2, y2)
+
+
 def vline(layer, x, y1, y2, width):
     box(layer, x - width / 2, y1, x + width / 2, y2)
 
@@ -156,7 +177,8 @@ def hline(layer, y, x1, x2, width):
 
 # routing tracks on Metal4: {net: y}, filled in as each channel is laid out
 # na, nb and nq carry the PTAT branch currents, and their wire adds to R_PTAT's loop
-TRACK_WIDTH = {"ch": 1.5, "vss": 3.0, "na": 1.2, "nb": 1.2, "nq": 4.0}
+# ch carries C_E's current at baseband, so its wire adds to C_E's series resistance
+TRACK_WIDTH = {"ch": 5.0, "vss": 3.0, "na": 1.2, "nb": 1.2, "nq": 4.0}
 
 
 def track(net, y, x1, x2, width=None):
@@ -262,8 +284,8 @@ def input_stage(x0, y_cap):
         topvia_x += 0.84
     label(METAL1, "xin_bi", base_x - 0.6, (upper + lower) / 2)
     # bottom plates joined on Metal5 at the left, down to the vss track
-    ground = (cap_x - 4.0, cap_x - 0.2)
-    box(METAL5, ground[0], min(cap_ys) - 0.6, ground[1], max(cap_ys) + CB_SIDE + 0.6)
+    ground = (cap_x - 8.0, cap_x - 0.2, min(cap_ys) - 0.6, max(cap_ys) + CB_SIDE + 0.6)
+    box(METAL5, ground[0], ground[2], ground[1], ground[3])
 
     # emitter: Metal3 straps from both rows up to the top plate of C_C
     tab_bottom = y_cap - 3.7
@@ -290,6 +312,10 @@ def input_stage(x0, y_cap):
 
 
 # ---------------------------------------------------------------- caps on ch and na
+# C_E's bottom-plate feet on TopMetal2, filled in by mim_row for the return to the star
+CE_FEET = []
+
+
 def mim_row(x0, y_cap, tracks):
     """C_E units on ch and the start-up cap on na, top plates brought down to their Metal4 tracks."""
     x = x0
@@ -306,11 +332,17 @@ def mim_row(x0, y_cap, tracks):
         for offset in (-0.45, 0.45):
             cy = y_cap - 2.2
             box(TOPVIA1, tab_x + offset - 0.21, cy - 0.21, tab_x + offset + 0.21, cy + 0.21)
-        via_array(3, tab_x - 0.8, tracks[net] - 0.25, tab_x + 0.8, tracks[net] + 0.25)
-        # bottom plate: its Metal5 carried down to vss
+        half = TRACK_WIDTH.get(net, 0.5) / 2
+        box(METAL5, tab_x - 0.8, tracks[net] - half, tab_x + 0.8, y_cap - 1.6)
+        via_array(3, tab_x - 0.8, tracks[net] - half, tab_x + 0.8, tracks[net] + half)
+        # bottom plate: its Metal5 carried down to vss, and up to TopMetal2 for the return to the star
         foot_x = x + side * 0.7
         box(METAL5, foot_x - 1.5, tracks["vss"] - 0.75, foot_x + 1.5, y_cap - 0.6)
         via_array(3, foot_x - 1.5, tracks["vss"] - 0.75, foot_x + 1.5, tracks["vss"] + 0.75)
+        if net == "ch":
+            # TopMetal1 keeps 1.64 um from the cap's own TopMetal1
+            up_to_topmetal2(foot_x - 1.5, tracks["vss"] - 0.75, foot_x + 1.5, y_cap - 1.8)
+            CE_FEET.append((foot_x - 1.5, tracks["vss"] - 0.75, foot_x + 1.5, y_cap - 1.8))
         taps += [(net, tab_x), ("vss", foot_x)]
         x += side + 2.4
     return taps
@@ -396,6 +428,9 @@ def tie(x1, y, x2, width=0.78):
 
 
 # ---------------------------------------------------------------- resistor array
+# the star's plate and vss riser, filled in by resistor_array for the base bypass's return
+STAR = {}
+
 RES_PITCH_X = 3.0
 RES_PITCH_Y = 10.0
 TOP_DUMMY_GAP = 2.0
@@ -510,18 +545,23 @@ def resistor_array(x0, y0):
     label(METAL1, "vss", rx + 1.5, foot_y1 + 0.13)
     star_tap = (rx + 0.05, re_top_y1 + 0.1, rx + 0.75, foot_y1 - 0.3)
     land(*star_tap, 2)
+    # the plate that the base bypass returns to, up to Metal3 beside the vss riser and clear of ch's riser
+    land(rx + 0.75, re_top_y1 + 0.1, rx + 2.75, foot_y1 - 1.0, 2)
+    STAR.update(plate=(rx + 0.05, re_top_y1 + 0.1, rx + 2.75, foot_y1 - 1.0), riser=(rx + 0.05, rx + 0.75, foot_y1 + 0.2), x=rx)
 
     # R_E's ch ends on one bar, labelled ch
     # The bar runs under the next column's pad even for a single R_E unit, so ch always rises there.
     _, re_bottom_y1, _, re_bottom_y2 = pad(-1, ref_column, "bottom")
     bar_right = origin(0, ref_column + 1)[0] + 1.98
-    box(METAL1, rx + 0.02, re_bottom_y1 - 1.2, bar_right, re_bottom_y1 - 0.2)
+    # Via1 and Via2 are 9 ohm a cut in Magic's rules, so the bar is deep enough for a 9 by 3 array at each level:
+    # C_E's current at baseband flows through it
+    box(METAL1, rx + 0.02, re_bottom_y1 - 2.2, bar_right, re_bottom_y1 - 0.2)
     for column in re_columns:
         x1, y1, x2, y2 = pad(-1, column, "bottom")
         box(METAL1, x1, re_bottom_y1 - 1.2, x2, y2)
     label(METAL1, "ch", rx + 1.0, re_bottom_y1 + 0.13)
-    ch_tap = (bar_right - 1.9, re_bottom_y1 - 1.1, bar_right - 0.1, re_bottom_y1 - 0.3)
-    land(*ch_tap, 2)
+    land(rx + 0.1, re_bottom_y1 - 2.1, bar_right - 0.1, re_bottom_y1 - 0.3, 2)
+    ch_tap = (bar_right - 1.9, re_bottom_y1 - 2.1, bar_right - 0.1, re_bottom_y1 - 0.3)
 
     # taps at R_PTAT's ends: nb force and sense on the first unit's foot, nq on the last unit's free end
     first, last = ptat_order[0], ptat_order[-1]
@@ -716,7 +756,8 @@ def build():
     risers += amp_risers
 
     # routing channel over the blocks, just below the caps
-    channel = ["vref", "nbs", "nas", "nq", "nb", "na", "vss", "ch"]
+    # vss on top, next to the caps, so that the input stage's base stack stays under it
+    channel = ["vref", "nbs", "nas", "nq", "nb", "na", "ch", "vss"]
     tracks, y = {}, max(res_top, q_top, amp_top) + 1.5
     for net in channel:
         y += TRACK_WIDTH.get(net, 0.5) / 2
@@ -732,6 +773,7 @@ def build():
     # the base bypass returns on the vss track, which runs on under the input stage to it
     via_array(3, base_ground[0], tracks["vss"] - TRACK_WIDTH["vss"] / 2, base_ground[1], tracks["vss"] + TRACK_WIDTH["vss"] / 2)
     taps.append(("vss", base_ground[0]))
+    bypass_return(base_ground)
 
     risers = [entry if len(entry) == 4 else (*entry, 0.7 if entry[0] in ("ch", "vss") else 0.5) for entry in risers]
     for net, x, y, width in risers:
@@ -747,6 +789,31 @@ def build():
     label(METAL3, "xptat_na", qa_x, tracks["nas"])
     qb_xs = [x for net, x, *_ in q_risers if net == "nq"]
     label(METAL4, "xptat_nq", sum(qb_xs) / len(qb_xs), tracks["nq"])
+
+
+def bypass_return(ground):
+    """The base bypass's own return to the star, on TopMetal2 (the note on the base bypass's return).
+
+    The bottom plates' Metal5 strip rises to TopMetal2 at its outer half; a 20 um TopMetal2 strap runs over the
+    caps and the input stage to the resistor array and down over the star, where Metal3 to Metal5 plates with full
+    via arrays take it to the star's plate and the first rows of the vss riser."""
+    gx1, gx2, gy1, gy2 = ground
+    strap = 20.0
+    up_to_topmetal2(gx1, gy1, gx1 + 5.0, gy2)
+    sx1, sy1, sx2, sy2 = STAR["plate"]
+    drop = (STAR["x"] - 3.0, sy1, STAR["x"] + 9.0, sy1 + 14.0)
+    # Metal3 plate and riser to Metal4, then Metal4 and Metal5 over the whole drop
+    via_array(2, sx1, sy1, sx2, sy2)
+    rx1, rx2, ry1 = STAR["riser"]
+    via_array(2, rx1, ry1, rx2, drop[3] - 0.2)
+    box(METAL4, *drop)
+    via_array(3, *drop)
+    up_to_topmetal2(*drop)
+    box(TOPMETAL2, gx1, gy1, drop[2], gy1 + strap)
+    # C_E's feet joined along their row, and the drop carried up to them
+    feet_y1, feet_y2 = CE_FEET[0][1], CE_FEET[0][3]
+    box(TOPMETAL2, min(drop[0], CE_FEET[0][0]), feet_y1, CE_FEET[-1][2], feet_y2)
+    box(TOPMETAL2, drop[0], drop[1], drop[0] + 12.0, max(gy1 + strap, feet_y2))
 
 
 def main():

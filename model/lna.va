@@ -5,7 +5,7 @@
 module lna_model(rfin, rfout, en, vdd, vss);
     inout rfin, rfout, en, vdd, vss;
     electrical rfin, rfout, en, vdd, vss;
-    electrical e, b, bt, choke, ch, loop, state;
+    electrical e, b, bt, choke, ch, lf, loop, state;
     branch (bt, vss) base_coil, base_rest;
     branch (b, bt) base_series;
     branch (vdd, rfout) coil, coil_loss;
@@ -46,6 +46,7 @@ module lna_model(rfin, rfout, en, vdd, vss);
     // baseband network behind the choke
     parameter real r_lf = 17 from (0:inf);
     parameter real c_lf = 30e-12 from [0:inf);
+    parameter real r_s = 0 from [0:inf);
     parameter real c_loop = 1e-6 from (0:inf);
     parameter real r_loop = 1e6 from (0:inf);
 
@@ -111,8 +112,16 @@ module lna_model(rfin, rfout, en, vdd, vss);
         I(e, ch) <+ white_noise(kt4 / r_p, "choke");
 
         // baseband network
-        I(ch, loop) <+ V(ch, loop) / r_lf + ddt(c_lf * V(ch, loop));
+        I(ch, loop) <+ V(ch, loop) / r_lf;
         I(ch, loop) <+ white_noise(kt4 / r_lf, "baseband");
+        // C_LF behind its series resistance, the wiring of C_E on the extraction
+        if (r_s > 0) begin
+            I(ch, lf) <+ V(ch, lf) / r_s;
+            I(ch, lf) <+ white_noise(kt4 / r_s, "baseband");
+        end else begin
+            V(ch, lf) <+ 0;
+        end
+        I(lf, loop) <+ ddt(c_lf * V(lf, loop));
         I(loop, vss) <+ V(loop, vss) / r_loop + ddt(c_loop * V(loop, vss));
 
         // output tank

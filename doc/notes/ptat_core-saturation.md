@@ -84,6 +84,25 @@ signoff/lna.toml saturation --corner tt,slow,fast`), gave a least margin over ev
 held their rows.
 
 It was not kept, because the whole LNA's operating point then failed in mismatch samples: gm_re's slow
-sample 1 from every starting point tried, and 3 of 10 samples of wake and of ramp at slow (same run). The
-PTAT core as drawn before keeps its 20 mV at slow and its tail units in triode at fast, and the
-saturation row stays open in signoff/pending with these three attempts.
+sample 1 from every starting point tried, and 3 of 10 samples of wake and of ramp at slow (same run).
+
+## Fourth attempt, not kept
+
+The second candidate again, drawn (the tail resistor at the end of the amplifier's NMOS row) and run on
+the rc extraction of a copy of a0eaddd, once the node shunts of 1 Gohm had made the operating points
+converge (the note on the rc extraction's operating point). `signoff sim signoff/lna.toml saturation
+--schematic` gave 121.8, 53.5 and 65.5 mV at tt, slow and fast, and the layout passed DRC and LVS. But
+gm R_E over its 30 samples ran from 0.3051 to 0.3584 at tt, 0.3142 to 0.3747 at slow and 0.3000 to 0.3475
+at fast. Slow's sample 20 is over the row's 0.37, and the whole spread, 0.0747, is wider than the row.
+
+The MOS tail's 2:3 mirror had held the tail at 1.5 times the branch current at every corner, so the
+mirror load ran at the pgate copies' density and the mirror node sat at pgate's level. The resistor's
+current follows the tail node instead: 1.55, 1.67 and 1.35 times the branch current at tt, slow and fast.
+The mirror node then sits -3.0, -7.1 and +7.5 mV from pgate, and the loads' output conductance turns that
+into an offset, na - nb, of -0.08, -0.28 and +0.25 mV (the MOS tail gave +0.28, +0.65 and +0.28 mV;
+`signoff sim ... saturation --schematic` decks of both trees, with an .op print added). Slow's PTAT current
+rises 1.4% against fast's, and gm R_E's corners spread with it. Its standard deviation over the samples
+also rose, from 0.0100 to 0.0115 at tt, with the base buffer's offset from 0.200 to 0.228 mV (the old tree
+run with shunts of 1 Tohm, this one with 1 Gohm), a cause not isolated. A tail that follows the branch current and still needs no headroom at fast is what this
+leaves to find. The PTAT core as drawn before keeps its 20 mV at slow and its tail units in triode at fast,
+and the saturation row stays open in signoff/pending with these four attempts.

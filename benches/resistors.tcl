@@ -20,6 +20,13 @@ proc mos_node {instances model nets terminal} {
     return $found
 }
 
+# alter lines that set the sources PREFIX0 to PREFIX(count-1) to one current
+proc share {out prefix count current} {
+    for {set index 0} {$index < $count} {incr index} {
+        puts $out "alter $prefix$index dc = $current"
+    }
+}
+
 # unit counts from the schematics
 proc count {file pattern} {
     global root
@@ -135,24 +142,12 @@ if {[catch {
     puts $out "op"
     puts $out "alter ia dc = 0"
     puts $out "alter ib dc = 0"
-    set share [expr {1e-3 / [llength $bypass]}]
-    for {set index 0} {$index < [llength $bypass]} {incr index} {
-        puts $out "alter ibypass$index dc = $share"
+    # 1 mA shared among a group's sources, an op, and the sources off again
+    foreach {prefix count} [list ibypass [llength $bypass] icebottom [llength $ce] icetop [llength $ce]] {
+        share $out $prefix $count [expr {1e-3 / $count}]
+        puts $out "op"
+        share $out $prefix $count 0
     }
-    puts $out "op"
-    for {set index 0} {$index < [llength $bypass]} {incr index} {
-        puts $out "alter ibypass$index dc = 0"
-    }
-    set share [expr {1e-3 / [llength $ce]}]
-    for {set index 0} {$index < [llength $ce]} {incr index} {
-        puts $out "alter icebottom$index dc = $share"
-    }
-    puts $out "op"
-    for {set index 0} {$index < [llength $ce]} {incr index} {
-        puts $out "alter icebottom$index dc = 0"
-        puts $out "alter icetop$index dc = $share"
-    }
-    puts $out "op"
     puts $out "let unit_ohm = op1.v(unit)/1m"
     puts $out "let re_ohm = op2.v(ch)/1m"
     puts $out "let ref_ohm = op3.v(vref)/1m"

@@ -86,7 +86,14 @@ proc command::run_retrying {deck} {
     set first $text
     set folder [file dirname $deck]
     set stem [file rootname [file tail $deck]]
-    file rename -force [file join $folder $stem.log] [file join $folder $stem.first.log]
+    set log [file join $folder $stem.log]
+    set handle [open $log r]
+    set logged [read $handle]
+    close $handle
+    if {![string match "*operating point could not be simulated*" $logged]} {
+        error $first
+    }
+    file rename -force $log [file join $folder $stem.first.log]
     set handle [open $deck r]
     set body [read $handle]
     close $handle

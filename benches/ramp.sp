@@ -14,11 +14,21 @@ rs emf rfin 50
 * I_in is the tank coil's current, because the extracted core's parallel input devices have no names
 save vdd @l.xlna.xlt.lcoil[i] @r.xlna.xlt.rpar[i]
 op
-let i_final = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
+let i_op = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
+* ngspice's search can end on its transient fallback with the core off (under 0.1 mA); the operating
+* point is then searched for once more with node shunts of 10 Gohm (the note on the enabled operating
+* point), and a second miss fails the run at its settling measure.
+if i_op < 1e-4
+  option rshunt=1e10
+  op
+  let i_op = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
+  option rshunt=1e12
+end
+set i_final = "$&i_op"
 
 tran 5n 14u 0 10n
 let i_in = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
-let error = abs(i_in/op1.i_final - 1)
+let error = abs(i_in/$i_final - 1)
 meas tran settled when error=0.05 fall=last from=1u to=14u
 meas tran error_end find error at=14u
 * within 5% before the ramp ends counts as settled at its end

@@ -20,13 +20,24 @@ rs emf rfin 50
 * I_in is the tank coil's current, because the extracted core's parallel input devices have no names
 save en vdd i(vsup) @l.xlna.xlt.lcoil[i] @r.xlna.xlt.rpar[i]
 op
-let i_final = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
-let supply = v(vdd)
+let i_op = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
+* ngspice's search can end on its transient fallback with the core off (under 0.1 mA); the operating
+* point is then searched for once more with node shunts of 10 Gohm (the note on the enabled operating
+* point), and a second miss fails the run at its settling measure.
+if i_op < 1e-4
+  option rshunt=1e10
+  op
+  let i_op = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
+  option rshunt=1e12
+end
+set i_final = "$&i_op"
+let supply_v = v(vdd)
+set supply = "$&supply_v"
 
 tran 1n 16u 0 2n
 let i_in = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
-let error = abs(i_in/op1.i_final - 1)
-let half = op1.supply/2
+let error = abs(i_in/$i_final - 1)
+let half = $supply/2
 
 * first wake, from full power-down
 meas tran en_rise when v(en)=half rise=1
@@ -44,10 +55,10 @@ let settle_gap_us = (settled_gap - en_rise_gap)*1e6
 meas tran i_on avg i(vsup) from=2.5u to=2.99u
 meas tran i_off_early avg i(vsup) from=12u to=13u
 meas tran i_off avg i(vsup) from=15u to=16u
-let supply_mw = -i_on*op1.supply*1e3
+let supply_mw = -i_on*$supply*1e3
 let pd_na = -i_off*1e9
 let pd_early_na = -i_off_early*1e9
-let i_in_ma = op1.i_final*1e3
+let i_in_ma = $i_final*1e3
 print i_in_ma settle_us settle_gap_us supply_mw pd_early_na pd_na
 .endc
 .end

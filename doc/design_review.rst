@@ -265,7 +265,9 @@ that extraction.
        bias from a PMOS diode (the note on the buffer in saturation). The PTAT core is *open*: a
        resistor tail with wider pgate copies met the row at every corner, but its current does not
        follow the branch current, and the amplifier's offset then spread gm R_E past its row; two
-       earlier candidates failed gm_re or the wake (the note on the PTAT amplifier in saturation).
+       earlier candidates failed gm_re or the wake, and copies twice as wide with a 40u/10u pair met
+       the row and gm_re but left the enabled operating point failing in some runs (the note on the
+       PTAT amplifier in saturation).
      - the project's row ``saturation``, 50 mV or more at tt, slow and fast, listed in
        ``signoff/pending`` with its attempts
    * - 37

@@ -79,8 +79,8 @@ to be run by hand beforehand.
 | `make plots` | the datasheet's curves from `build/sweeps` | gnuplot (installed if missing) |
 | `make datasheet` | the datasheet and the headline table below, from a whole run (`FROM=` a clone that `.ci/run` ran in) | tcllib (installed if missing) |
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. `.ci/run` took 16 minutes
-on 8 cores for commit 643cf29, `signoff run signoff/lna.toml` 11 minutes of that for its rows and 5 for its
+`make check` is the test command, and `.ci/run` calls it on a clean clone. `.ci/run` took 17 minutes
+on 8 cores for commit 3880b90, `signoff run signoff/lna.toml` 11 minutes of that for its rows and 5 for its
 faults. `make` takes about 2 minutes, and one testbench at one corner, such as `signoff sim
 signoff/lna.toml ac --corner tt`, from seconds to a few minutes. `make sweeps` took 41 minutes at commit
 1ea275e. The testbenches of that CI run, every corner and sample added up (from the run folders' file
@@ -88,15 +88,15 @@ times):
 
 | Testbench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| wake | 33 | 31 | 1.3 |
-| function | 3 | 14 | 4.8 |
-| two_tone | 3 | 14 | 5.2 |
-| model | 3 | 11 | 4.2 |
+| wake | 33 | 34 | 1.3 |
+| two_tone | 3 | 13 | 5.1 |
+| function | 3 | 13 | 4.3 |
+| model | 3 | 11 | 4.7 |
 | ramp | 30 | 6 | 0.5 |
 | re_sweep (eight points at once) | 1 | 2.1 | 2.1 |
-| gm_re | 90 | 2.1 | 0.2 |
-| flow | 1 | 1.2 | 1.2 |
-| loops, ac, noise, saturation, logic, reset | 14 | 1.2 | 0.4 |
+| gm_re | 90 | 2.1 | under 0.1 |
+| flow | 1 | 0.8 | 0.8 |
+| loops, ac, noise, saturation, logic, reset | 14 | 0.9 | 0.3 |
 
 The figures come from these netlists:
 
@@ -130,16 +130,16 @@ HBT section as the datasheet lists them.
 
 <!-- headline table: typed out by make datasheet -->
 
-From the signoff run on commit 643cf29, finished 2026-12-25 03:26 UTC, which ended SIGNOFF OPEN on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+From the signoff run on commit 3880b90, finished 2026-12-25 07:27 UTC, which ended SIGNOFF OPEN on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -26.45 | -17.1 | -21.24 | met |
-| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 19.17 | 18.06 | 15.75 | met |
-| NF at 2.44 GHz | at most 5 dB | 3.105 | 2.357 | 4.101 | met |
-| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.256 | -1.227 | 0.607 | met |
-| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3125 to 0.3513 | 0.3201 to 0.3632 | 0.3078 to 0.3434 | met |
-| wake, en to core current within 5% | at most 1.0 us | 0.2466 | 0.631 | 0.2049 | met |
+| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -26.6 | -17.03 | -21.19 | met |
+| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 19.17 | 18.05 | 15.76 | met |
+| NF at 2.44 GHz | at most 5 dB | 3.105 | 2.357 | 4.102 | met |
+| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.244 | -1.222 | 0.588 | met |
+| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3166 to 0.3565 | 0.3256 to 0.368 | 0.3105 to 0.3487 | met |
+| wake, en to core current within 5% | at most 1.0 us | 0.2467 | 0.6317 | 0.205 | met |
 | supply power, enabled | at most 1.6 mW | 1.392 |  |  | met |
 | power-down current, stretch | at most 100 nA |  |  | 410 | missed (stretch) |
 

@@ -32,3 +32,15 @@ enabled level) and retries from seeds 30 to 100 mV away helped, but which sample
 seed's value, and some failed from every seed, so neither was kept. The PTAT core's redesign for the
 saturation row made the remaining failures likely enough that it was not kept either (the note on the
 PTAT amplifier in saturation).
+
+## Retries
+
+ngspice's search can also end on its transient fallback with the core off, and report no error: the
+ramp testbench's slow sample 4, on the schematic core with the pgate copies twice as wide (the note on the
+PTAT amplifier in saturation), returned the tank coil's current as 0 and then found no settling. The
+wake and ramp testbenches now check the enabled operating point's current, and below 0.1 mA search once
+more with node shunts of 10 Gohm before the transient, whose own operating point is unchanged. A second
+miss still fails the run at its settling measure. gm_re and saturation, which run their decks from Tcl,
+rerun a deck whose operating point failed once with 10 Gohm shunts (`command::run_retrying`). A failed
+operating point in a deck that signoff runs itself cannot be retried, because any ngspice error voids the
+run.

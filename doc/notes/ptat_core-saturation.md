@@ -104,5 +104,25 @@ into an offset, na - nb, of -0.08, -0.28 and +0.25 mV (the MOS tail gave +0.28, 
 rises 1.4% against fast's, and gm R_E's corners spread with it. Its standard deviation over the samples
 also rose, from 0.0100 to 0.0115 at tt, with the base buffer's offset from 0.200 to 0.228 mV (the old tree
 run with shunts of 1 Tohm, this one with 1 Gohm), a cause not isolated. A tail that follows the branch current and still needs no headroom at fast is what this
-leaves to find. The PTAT core as drawn before keeps its 20 mV at slow and its tail units in triode at fast,
-and the saturation row stays open in signoff/pending with these four attempts.
+leaves to find. 
+
+## Fifth attempt, not kept
+
+Back to the MOS tail, whose 2:3 mirror tracks the branch current: every pgate copy in the design twice
+as wide (the PTAT mirrors and the tail's copy 160u/2u, the loads 120u/2u, and in the base buffer and the
+startup block each copy at the same density), and the pair 40u/10u (400 um2 each), on a copy of
+commit 59f5595. The layout passed DRC and LVS.
+
+- `signoff sim signoff/lna.toml saturation --schematic`: 121.8, 56.1 and 63.2 mV at tt, slow and fast.
+- `signoff sim ... wake --schematic`: 0.23 to 0.61 us over the 30 mismatch samples.
+- A signoff run of signoff/lna.toml on the capacitance-only extraction, stopped once it had failed:
+  gm R_E from 0.3156 to 0.3538 at tt, 0.3265 to 0.3685 at slow and 0.3093 to 0.3447 at fast, inside the
+  row, and the wake at 0.276, 0.605 and 0.230 us.
+
+So the circuit meets the row. It was not kept because its enabled operating point failed where the
+drawn core's does not. The nominal wake at slow failed on the schematic core, the ramp's slow sample 4
+ended with the core off there, and in the signoff run the wake's tt sample 1 failed by every method
+(the note on the enabled operating point). The PTAT core as drawn before keeps its 20 mV at slow and its
+tail units in triode at fast, and the saturation row stays open in signoff/pending with these five
+attempts. An operating point that does not depend on ngspice's search is what the next attempt needs
+first.

@@ -328,7 +328,6 @@ def mim_row(x0, y_cap, tracks):
         # top plate: a TopMetal1 tab and TopVia1 onto a Metal5 strip down to the net's track
         tab_x = x + side * 0.25
         box(TOPMETAL1, tab_x - 1.2, y_cap - 3.2, tab_x + 1.2, y_cap + 1.0)
-        box(METAL5, tab_x - 0.8, tracks[net] - 0.25, tab_x + 0.8, y_cap - 1.6)
         for offset in (-0.45, 0.45):
             cy = y_cap - 2.2
             box(TOPVIA1, tab_x + offset - 0.21, cy - 0.21, tab_x + offset + 0.21, cy + 0.21)

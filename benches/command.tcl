@@ -75,48 +75,58 @@ proc command::run {deck} {
     return $text
 }
 
-# command::run, and once more with node shunts of 10 Gohm in place of the header's when the first run's
-# operating point failed: ngspice's search fails in some mismatch samples of the extraction with wiring
-# resistance and converges with other shunts (the note on the rc extraction's operating point). The first
-# run's log is kept beside the deck as NAME.first.log.
-proc command::run_retrying {deck} {
-    if {![catch {run $deck} text]} {
-        return $text
-    }
-    set first $text
+# command::run with the deck's operating point seeded. A first run of the deck's circuit alone finds the
+# operating point by a transient of 20 us from the supplies on (`optran 0 0 0`), with each PWL source held
+# at its DC value, and prints every node's voltage; the deck then includes them as .nodeset lines, so that
+# ngspice's own search, whose small-signal model the deck's ac and noise analyses need, starts at the
+# answer. The search alone fails in some samples and corners of the extraction with wiring resistance
+# (the note on the enabled operating point). The seed run's deck and log are NAME.seed.sp and .log, the
+# nodesets NAME.nodeset.spice.
+proc command::run_seeded {deck} {
     set folder [file dirname $deck]
     set stem [file rootname [file tail $deck]]
-    set log [file join $folder $stem.log]
-    set handle [open $log r]
-    set logged [read $handle]
-    close $handle
-    if {![string match "*operating point could not be simulated*" $logged]} {
-        error $first
-    }
-    file rename -force $log [file join $folder $stem.first.log]
     set handle [open $deck r]
     set body [read $handle]
     close $handle
-    if {![regexp {\.include "([^"]*header\.spice)"} $body -> header]} {
-        error "$first; no header to retry with in $deck"
+    if {![regexp -line -indices {^\.control\s*$} $body control]} {
+        error "no .control line in $deck to seed"
     }
-    set handle [open $header r]
-    set options [read $handle]
-    close $handle
-    if {[regsub {rshunt=\S+} $options rshunt=1e10 options] != 1} {
-        error "$first; no rshunt option in $header to retry with"
+    set circuit [string range $body 0 [expr {[lindex $control 0] - 1}]]
+    set holds ""
+    foreach {line name} [regexp -all -inline -line -nocase {^(v\S+)\s+\S+\s+\S+\s+dc\s+\S+\s+pwl\s*\(.*$} $circuit] {
+        append holds "let seed_dc = @$name\[dc\]\nalter @$name\[pwl\] = \[ 0 \$&seed_dc 1 \$&seed_dc \]\n"
     }
-    set retry [file join $folder header.retry.spice]
-    set handle [open $retry w]
-    puts -nonewline $handle $options
+    set seed [file join $folder $stem.seed.sp]
+    set printed [file join $folder $stem.seed.txt]
+    file delete $printed
+    set handle [open $seed w]
+    puts -nonewline $handle "$circuit.control\n${holds}optran 0 0 0 10n 20u 0\nop\nprint all > $stem.seed.txt\n.endc\n.end\n"
     close $handle
+    run $seed
+    if {![file readable $printed]} {
+        error "the seed run of $deck printed no operating point"
+    }
+    set handle [open $printed r]
+    set values [read $handle]
+    close $handle
+    set lines {}
+    foreach {line name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $values] {
+        if {[string first # $name] < 0} {
+            lappend lines ".nodeset v($name)=$value"
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "the seed run of $deck printed no node voltage"
+    }
+    set nodesets [file join $folder $stem.nodeset.spice]
+    set handle [open $nodesets w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    set body "[string range $body 0 [expr {[lindex $control 0] - 1}]].include \"$nodesets\"\n[string range $body [lindex $control 0] end]"
     set handle [open $deck w]
-    puts -nonewline $handle [string map [list $header $retry] $body]
+    puts -nonewline $handle $body
     close $handle
-    if {[catch {run $deck} text]} {
-        error "$first; again with 10 Gohm node shunts: $text"
-    }
-    return $text
+    return [run $deck]
 }
 
 # an error for a log with any ngspice error, a failed measure, or no analysis at all

@@ -11,6 +11,11 @@ vsrc emf 0 dc 0
 rs emf rfin 50
 
 .control
+* The operating point is found as the circuit finds it, by a transient of 20 us with the supplies on
+* from zero and no search: ngspice's search fails in some mismatch samples of the extraction with wiring
+* resistance, and its own transient fallback, which starts from the failed search's state, can run for
+* minutes or end anywhere (the note on the enabled operating point).
+optran 0 0 0 10n 20u 0
 op
 let kelvin = @rs[temp] + 273.15
 

@@ -89,7 +89,7 @@ if {[catch {
             {^let qa_nx } "let qa_nx = [dict get $emitters qa]" \
             {^let qb_nx } "let qb_nx = [dict get $emitters qb]" \
             {^let input_nx } "let input_nx = [dict get $emitters input]"]
-    set text [command::run_retrying $deck]
+    set text [command::run $deck]
 } message]} {
     puts stderr "gm_re: $message"
     exit 1

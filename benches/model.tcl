@@ -72,7 +72,7 @@ if {[catch {
     set handle [open $deck w]
     puts -nonewline $handle $text
     close $handle
-    command::run $deck
+    command::run_seeded $deck
     set op [printed [file join $folder model_op.txt]]
 
     # the junction alone, held at that operating point
@@ -84,12 +84,12 @@ if {[catch {
     command::write_deck $deck [file join $here model_junction.sp] [command::setting HEADER] $netlist \
         [list {^\.param v_base } ".param [join $values { }]"]
     file delete [file join $folder model_junction_ac.dat]
-    command::run $deck
+    command::run_seeded $deck
 
     # transistors, as the two_tone testbench
     set deck [file join $folder two_tone.sp]
     command::write_deck $deck [file join $here two_tone.sp] [command::setting HEADER] $netlist
-    command::run $deck
+    command::run_seeded $deck
 
     # fit
     set v0 [expr {[dict get $op v_base] - [dict get $op v_emitter]}]

@@ -13,17 +13,19 @@ rs emf rfin 50
 .control
 * I_in is the tank coil's current, because the extracted core's parallel input devices have no names
 save vdd @l.xlna.xlt.lcoil[i] @r.xlna.xlt.rpar[i]
+* The enabled operating point is found as the circuit finds it, by 20 us with the supplies on from zero
+* and no search (`optran 0 0 0`): ngspice's search fails in some mismatch samples of the extraction with
+* wiring resistance, and its own transient fallback starts from the failed search's state (the note on
+* the enabled operating point). That transient runs each source's waveform from its start, so the supply
+* is held at its DC value for it. ngspice's default search is restored for the transient's start.
+let supply_dc = @vsup[dc]
+let supply_shape = @vsup[pwl]
+alter @vsup[pwl] = [ 0 $&supply_dc 1 $&supply_dc ]
+optran 0 0 0 10n 20u 0
 op
 let i_op = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
-* ngspice's search can end on its transient fallback with the core off (under 0.1 mA); the operating
-* point is then searched for once more with node shunts of 10 Gohm (the note on the enabled operating
-* point), and a second miss fails the run at its settling measure.
-if i_op < 1e-4
-  option rshunt=1e10
-  op
-  let i_op = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
-  option rshunt=1e12
-end
+optran 1 1 1 100n 10u 0
+alter @vsup[pwl] = supply_shape
 set i_final = "$&i_op"
 
 tran 5n 14u 0 10n

@@ -19,6 +19,11 @@ rs emf rfin 50
 * startup: the detector's pgate copy
 * saturation.tcl replaces the list with the devices' instances in the netlist under test.
 .control
+* The operating point is found as the circuit finds it, by a transient of 20 us with the supplies on
+* from zero and no search: ngspice's search fails in some mismatch samples of the extraction with wiring
+* resistance, and its own transient fallback, which starts from the failed search's state, can run for
+* minutes or end anywhere (the note on the enabled operating point).
+optran 0 0 0 10n 20u 0
 op
 let least = 10
 foreach device xcore.xptat.xpa xcore.xptat.xpb xcore.xptat.xpref xcore.xptat.xm1 xcore.xptat.xm2 xcore.xptat.xml1 xcore.xptat.xml2 xcore.xptat.xptail xcore.xptat.xnb1 xcore.xptat.xnb2 xcore.xptat.xnt0 xcore.xptat.xnt1 xcore.xptat.xnt2 xbuf.xfeedin xbuf.xfeedref xbuf.xfollowin xbuf.xfollowref xbuf.xtail xbuf.xin1 xbuf.xin2 xbuf.xld1 xbuf.xld2 xbuf.xrepout xbuf.xrepcas xbuf.xpdiode xbuf.xpull xbuf.xout xbuf.xoutcas xbuf.xcasfeed xbuf.xcasbias xstart.xpdetect

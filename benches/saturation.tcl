@@ -112,7 +112,7 @@ if {[catch {
     set deck [file join [command::setting DIR] saturation.sp]
     command::write_deck $deck $template [command::setting HEADER] $netlist \
         [list {^foreach device } "foreach device $devices"]
-    set text [command::run_retrying $deck]
+    set text [command::run $deck]
 } message]} {
     puts stderr "saturation: $message"
     exit 1

@@ -9,8 +9,13 @@ xclp lpf vss cap_cmim w=36u l=36u
 * integrator input
 * The resistor sets the slow crossover (0.233 / 2 pi R C_I), so the OTA gm does not.
 xrint lpf nin vss rhigh w=0.5u l=62u
-* 2 pF, about a fifth of the input node
+* 2 pF
 xcint b nin cap_cmim w=36.5u l=36.5u
+* C_I also closes the OTA and output stage on themselves, with C_I over the input node's capacitance
+* as the feedback factor. With the follower's gate alone on nin that local loop had almost no phase
+* margin in the slow mode (the note on the buffer's local loop); 7.4 pF here lowers the factor and
+* its crossing. The reference input gets the same, so the two inputs stay alike.
+xcnin nin vss cap_cmim w=70u l=70u
 
 * reference input, a copy of the sense side
 * The input gates leak about 1 nA each, so the reference sees the same 210 kohm.
@@ -18,6 +23,7 @@ xrlpr vref lpfr vss rhigh w=0.5u l=10u
 xclpr lpfr vss cap_cmim w=36u l=36u
 xrintr lpfr nref vss rhigh w=0.5u l=62u
 xcref nref vss cap_cmim w=36.5u l=36.5u
+xcnref nref vss cap_cmim w=70u l=70u
 
 * fast path, during precharge and trim
 * Both inputs are switched alike, so the charge released at the handover is common mode.
@@ -30,9 +36,11 @@ xsfastr vref fast nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 * Each lifts its input by one VSG, 0.20 V at fast and 0.39 V at slow, so the pair can run in weak
 * inversion and still keep its drains above the loads' VGS. The wells sit on the followers' own
 * sources, which track the gates, so a supply ramp is not coupled into the 210 kohm inputs.
-* half the tail's current
-xfeedin shiftin pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xfeedref shiftref pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+* half the tail's current. Twice the length of the other pgate copies, at their W/L: the two feeds'
+* mismatch moves the followers' VSG apart, which is the buffer's offset (the note on the feeds'
+* mismatch), and their absolute current sets only a shift common to both inputs.
+xfeedin shiftin pgate vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xfeedref shiftref pgate vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
 * 1000 um2 for offset, W/L 1000 for a low shift at slow
 xfollowin vss nin shiftin shiftin sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u
 xfollowref vss nref shiftref shiftref sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u

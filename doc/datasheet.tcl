@@ -531,7 +531,7 @@ $density_text
 
 Every figure in the tables of this section is from the $label, which ended [join $verdicts { and }].
 The rows judge the design as built. 'Extracted core' means that lna_core was simulated from its
-layout's extraction (Magic, capacitance only, a tool item of signoff/pending) with the base buffer, startup block and tank capacitor
+layout's extraction (Magic, with its wiring resistance) with the base buffer, startup block and tank capacitor
 from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
 same extracted core. Where a row ran on mismatch samples, the range over all samples is given. A row with
 one value ran at one corner only, as its limits give.

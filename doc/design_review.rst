@@ -7,7 +7,7 @@ that cross blocks. Both rounds worked by hand and from the kit's model files. Ea
 the testbench or run that covers it in this project. A finding marked *open* is listed in
 ``signoff/pending``. Rows 16 to 27 come from the review of the first cut, whose figures were measured on
 it, and from drawing the core. Rows 32 to 40 come from the review of the drawn core with its wiring
-resistance, and from the change that followed it, and rows 41 to 43 from simulating the whole LNA on
+resistance, and from the change that followed it, and rows 41 to 46 from simulating the whole LNA on
 that extraction.
 
 .. list-table::
@@ -266,8 +266,10 @@ that extraction.
        resistor tail with wider pgate copies met the row at every corner, but its current does not
        follow the branch current, and the amplifier's offset then spread gm R_E past its row; two
        earlier candidates failed gm_re or the wake, and copies twice as wide with a 40u/10u pair met
-       the row and gm_re but left the enabled operating point failing in some runs (the note on the
-       PTAT amplifier in saturation).
+       the row and gm_re but left the enabled operating point failing in some runs. With the transient
+       operating point that circuit met the row on the rc extraction (122, 51 and 61 mV) with gm_re and
+       loops inside theirs, but the search of ac and noise, which signoff runs as decks, failed at slow
+       (the note on the PTAT amplifier in saturation).
      - the project's row ``saturation``, 50 mV or more at tt, slow and fast, listed in
        ``signoff/pending`` with its attempts
    * - 37
@@ -326,9 +328,37 @@ that extraction.
      - On the rc extraction every rsil unit runs the kit's model with zero contact resistance, whose
        zero-ohm branches made the whole LNA's operating point fail in about one mismatch sample in ten.
      - serious
-     - *open*: node shunts of 1 Gohm instead of 1 Tohm made all 90 gm_re samples converge, but a ramp
-       sample, a wake sample and two faulted runs still failed in full runs, so the whole LNA stays on
-       the capacitance-only extraction; gm_re and saturation retry a failed operating point once with
-       10 Gohm shunts (the note on the rc extraction's operating point).
-     - ``signoff/lna_core.toml`` on the rc extraction (``resistors``, ``core_loop``); listed in
-       ``signoff/pending``
+     - ngspice's search still fails in some samples, and its own transient fallback starts from the
+       failed search's NaN. The enabled operating point of wake, ramp, gm_re and saturation is now
+       found by a transient of 20 us from the supplies on (``optran 0 0 0``), as the circuit finds it.
+       ngspice linearises wrongly after such an operating point, so the model's decks and loops hand it
+       to the search as nodesets, and ac, noise and two_tone keep the search alone (the note on the
+       enabled operating point). The whole LNA is judged on the rc extraction.
+     - every row of ``signoff/lna.toml`` at tt, slow and fast and every mismatch sample, on the rc
+       extraction
+   * - 44
+     - The base buffer's slow mode had under 3 deg of phase margin, in a local loop that C_I closes
+       around the OTA and output stage near 6 MHz; on the rc extraction it oscillated in gm_re's tt
+       sample 30. ``loops`` opened the buffer at its sense input, which leaves that loop closed, and
+       printed 88 deg.
+     - fatal
+     - 7.4 pF from nin and from nref to vss: 53 to 55 deg in the slow mode and 49 to 51 deg in the fast
+       mode on the rc extraction (the note on the buffer's local loop).
+     - ``loops``, opened at the input pair's gate, least margin over every 0 dB crossing, at tt, slow
+       and fast
+   * - 45
+     - A transient operating point in ngspice 45 holds every source at its waveform's first value, not
+       its DC value (shown on a three-element deck), so in wake and ramp, whose enable and supply have
+       waveforms, it would give the circuit powered down or unpowered.
+     - minor
+     - wake and ramp hold the waveform at its DC value for their operating point (``alter @ven[pwl]``)
+       and put it back for the transient (the note on the enabled operating point).
+     - ``wake`` and ``ramp``: the settling of every sample is measured against this operating point
+   * - 46
+     - The buffer's offset comes largely from its followers' two 40u/2u feeds: in a new mismatch draw,
+       gm_re's sample 14 had 0.72 mV of offset at slow against V_REF's 7.15 mV, and gm R_E read 0.3716,
+       over the row's 0.37.
+     - serious
+     - The feeds are 80u/4u, the same W/L with four times the area: the offset's standard deviation fell
+       from 0.197 to 0.176 mV at slow, and sample 14's to 0.54 mV (the note on the feeds' mismatch).
+     - ``gm_re`` over its 30 mismatch samples at tt, slow and fast, on the rc extraction

@@ -102,7 +102,7 @@ The figures come from these netlists:
 
 | Part | Netlist |
 |---|---|
-| lna_core | extracted from its layout by Magic: with capacitance only in `signoff/lna.toml` (a tool item of `signoff/pending`), with its wiring resistance in `signoff/lna_core.toml` |
+| lna_core | extracted from its layout by Magic with its wiring resistance, in `signoff/lna.toml` and `signoff/lna_core.toml` |
 | base buffer, startup block, tank capacitor | their schematics in `circuits/`, with estimated wire loads and the wire inductances of `circuits/lna.spice` |
 | tank and choke coils, mixer load | models of parts outside the IP (lumped coils with a Q of 10, the mixer input as a load) |
 | R_E sweep | the core's schematic, because the sweep alters R_E and R_REF unit by unit |

@@ -4,9 +4,11 @@ The corners of the sign-off pair the process with the supply and temperature tha
 crossings below pair them the other way, and set the passives against the transistors. Each block's
 shortest testbench runs at each of them, outside CI, with `make crossings` (gm_re with 30 mismatch
 samples, loops, wake with 10 samples for its own row, ac and two_tone). The figures below come from the
-run of `make crossings` on commit 1de7838, with the core extracted from its layout (capacitance only, as
+run of `make crossings` on commit 1de7838, with the core extracted from its layout (capacitance only, as then
 in signoff/lna.toml), the base buffer with its input followers, and the wire inductances of
-circuits/lna.spice. "void" marks a run whose operating point did not converge.
+circuits/lna.spice. "void" marks a run whose operating point did not converge. They have not been rerun
+since signoff/lna.toml moved to the rc extraction and the base buffer gained its 7.4 pF inputs (the note
+on the buffer's local loop), so they describe that earlier design (signoff/pending, crossings_rerun).
 
 | Crossing | Process | vdd | Temperature | rsil | cap_cmim | HBT |
 |---|---|---|---|---|---|---|

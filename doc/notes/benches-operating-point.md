@@ -37,10 +37,46 @@ PTAT amplifier in saturation).
 
 ngspice's search can also end on its transient fallback with the core off, and report no error: the
 ramp testbench's slow sample 4, on the schematic core with the pgate copies twice as wide (the note on the
-PTAT amplifier in saturation), returned the tank coil's current as 0 and then found no settling. The
-wake and ramp testbenches now check the enabled operating point's current, and below 0.1 mA search once
-more with node shunts of 10 Gohm before the transient, whose own operating point is unchanged. A second
-miss still fails the run at its settling measure. gm_re and saturation, which run their decks from Tcl,
-rerun a deck whose operating point failed once with 10 Gohm shunts (`command::run_retrying`). A failed
-operating point in a deck that signoff runs itself cannot be retried, because any ngspice error voids the
-run.
+PTAT amplifier in saturation), returned the tank coil's current as 0 and then found no settling. For a
+while the wake and ramp testbenches searched once more with node shunts of 10 Gohm when the current came
+out under 0.1 mA, and gm_re and saturation reran a failed deck with such shunts. A failed operating point
+in a deck that signoff runs itself cannot be retried, because any ngspice error voids the run.
+
+## A transient from the supplies on
+
+The search's own transient fallback starts from the state where gmin and source stepping gave up,
+which in the failing runs held NaN from the HBTs' temperature limit, so it failed or ended anywhere.
+`optran 0 0 0 10n 20u 0` skips the search and runs 20 us with the supplies on from zero, as the circuit
+finds its operating point at power-on: the kick starts the PTAT core and the wake sequence runs. On
+the rc extraction of a copy of 3ff22f5:
+
+- gm_re's tt sample 1 (Newton converged) read the same gm R_E by either method to 3 parts in 10^7, and
+  with 10 us instead of 20 us to 3 parts in 10^5;
+- all 90 gm_re samples converged (5.7 minutes for the 90, 29 s a run), where ngspice's search failed in 2;
+- the one sample that read differently, tt sample 30, was a real fault that the search had hidden: the
+  base buffer oscillated there (the note on the buffer's local loop).
+
+Three things limit where it can be used:
+
+- The transient runs each source's waveform from its start, whatever the source's DC value: a deck
+  whose enable or supply has a waveform holds it at its DC value for this operating point
+  (`alter @ven[pwl]`) and puts the waveform back after.
+- ngspice 45 linearises wrongly after it. In a copy of loops opened at the buffer's input pair, at tt
+  on the capacitance-only extraction with the buffer as it was, the slow mode's margin read 1.0 deg
+  after ngspice's search, 45 deg after a transient of 20 or 40 us in 10 ns steps and 6 deg after one in
+  2 ns steps. The operating points agree (node voltages within a few parts in a million in a like
+  comparison on the rc extraction), and a kicked transient from the searched one on the rc extraction
+  grew as its -3 deg predicts (the note on the buffer's local loop). So ac, noise and loops keep
+  ngspice's search, which converges at tt, slow and fast on the rc extraction (dynamic gmin stepping in
+  each), and a failure there fails the run.
+- A search that fails is not rescued by a transient begun afterwards in the same circuit, nor does a
+  search started after a transient operating point begin from it: ngspice starts each operating point
+  afresh.
+
+So wake, ramp, gm_re and saturation find their enabled operating point this way every time; wake and
+ramp then restore ngspice's default search (`optran 1 1 1 100n 10u 0`) for the transient's own start,
+powered down or at 0 V. A first version kept the search for gm_re and saturation and reran a failed deck
+from the transient, but in one sample the search's own fallback was still running after 8 minutes. The
+model's circuit decks and loops, which need the search's small-signal model, seed it instead
+(`command::run_seeded`): the transient's operating point goes to the search as a .nodeset on every node,
+and the search then converges at once.

@@ -52,6 +52,22 @@ current: 669 nA against 398 nA for wake's fast sample 1 on a DC operating point 
 
 So signoff/lna.toml still simulates the core on its capacitance-only extraction with 1 Tohm shunts, and
 the whole LNA on the rc extraction stays in signoff/pending as a tool item. Two parts of the trial are
-kept, because they help with either extraction. gm_re and saturation retry a failed operating point once,
-with 10 Gohm shunts (`command::run_retrying`). The resistors testbench of signoff/lna_core.toml reads the
-wiring that the rc extraction showed to matter (the note on the base bypass).
+kept, because they help with either extraction. gm_re and saturation retried a failed operating point
+once, with 10 Gohm shunts (since replaced, below). The resistors testbench of signoff/lna_core.toml reads
+the wiring that the rc extraction showed to matter (the note on the base bypass).
+
+## Without the search
+
+The zero-ohm branches stay, since neither the extraction nor the kit model is the project's to change,
+and the shunts went back to 1 Tohm. What changed is how each testbench reaches the enabled operating
+point (the note on the enabled operating point):
+
+- wake, ramp, gm_re and saturation find it by a transient of 20 us from the supplies on, with no search;
+- the model's circuit decks and loops first find it that way, then hand every node's voltage to
+  ngspice's search as a .nodeset, which then converges at once and gives the small-signal model that
+  their ac and noise analyses need. The model's deck at fast, whose search had failed after 16
+  minutes, ran whole in 79 s with its noise figure equal to the noise testbench's;
+- ac, noise and two_tone keep the search alone, which converges at tt, slow and fast.
+
+With these, signoff/lna.toml simulates lna_core on its rc extraction, and every row of the whole LNA is
+judged with the wiring resistance.

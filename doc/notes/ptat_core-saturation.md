@@ -126,3 +126,24 @@ ended with the core off there, and in the signoff run the wake's tt sample 1 fai
 tail units in triode at fast, and the saturation row stays open in signoff/pending with these five
 attempts. An operating point that does not depend on ngspice's search is what the next attempt needs
 first.
+
+## Sixth attempt, not kept
+
+The fifth attempt's circuit again, now that wake, ramp, gm_re and saturation find the enabled operating
+point by a transient from the supplies on (the note on the enabled operating point), on the rc
+extraction, with the base buffer's 7.4 pF inputs (the note on the buffer's local loop) and its feeds at
+160u/4u, the same density as the other copies with four times a 40u/2u copy's area (the note on the
+feeds' mismatch). `signoff sim` runs of signoff/lna.toml on a worktree of this change:
+
+- saturation: 122.3, 50.6 and 60.6 mV at tt, slow and fast (xm2 at slow), so the row is met, with
+  0.6 mV to spare at slow;
+- gm_re: 0.3102 to 0.3415 at tt, 0.3167 to 0.3535 at slow and 0.3054 to 0.3335 at fast, all 90 samples
+  inside the row;
+- loops: the PTAT loop 69.0 to 75.6 deg and the buffer 47.3 to 50.4 deg.
+
+A signoff run of the same tree was stopped once its ac and noise testbenches had failed at slow:
+ngspice's search for their operating point failed, and those decks, which signoff runs itself and which
+need the search's small-signal model, have no transient to fall back on. The current design's search
+converges there. So this attempt waits for ac, noise and two_tone to seed their search as the model's
+decks and loops do (`command::run_seeded`), which means running them as commands.
+

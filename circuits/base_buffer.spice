@@ -39,14 +39,14 @@ xsfastr vref fast nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 * half the tail's current. Twice the length of the other pgate copies, at their W/L: the two feeds'
 * mismatch moves the followers' VSG apart, which is the buffer's offset (the note on the feeds'
 * mismatch), and their absolute current sets only a shift common to both inputs.
-xfeedin shiftin pgate vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
-xfeedref shiftref pgate vdd vdd sg13_lv_pmos w=80u l=4u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xfeedin shiftin pgate vdd vdd sg13_lv_pmos w=160u l=4u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
+xfeedref shiftref pgate vdd vdd sg13_lv_pmos w=160u l=4u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 * 1000 um2 for offset, W/L 1000 for a low shift at slow
 xfollowin vss nin shiftin shiftin sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u
 xfollowref vss nref shiftref shiftref sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u
 
 * input stage
-xtail tail pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u
+xtail tail pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 * 1000 um2 for offset. W/L 160 puts the pair's VSG between the tail's headroom at slow and
 * the loads' VGS at fast. Body on the tail, not vdd, which would add body effect at slow.
 xin1 load shiftin tail tail sg13_lv_pmos w=400u l=2.5u ng=40 as=116p ad=116p ps=823.2u pd=823.2u
@@ -59,7 +59,7 @@ xld2 stage load vss vss sg13_lv_nmos w=70u l=14u ng=7 as=20.3p ad=20.3p ps=144.0
 * A PMOS diode on ground, 0.51 to 0.65 V over the corners. The tail sits too high for the
 * cascode gates at ss, where pbias leaves the replica's cascode little room.
 * half the tail's current
-xcasfeed casbias pgate vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xcasfeed casbias pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
 xcasbias vss vss casbias casbias sg13_lv_pmos w=100u l=10u ng=10 as=29p ad=29p ps=205.8u pd=205.8u
 
 * output stage
@@ -92,13 +92,13 @@ xcb5 b vss cap_cmim w=75u l=75u
 xgatep pregate preb pgate vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.6u pd=12.6u
 * weak, so its overlap with the gate switch draws little from pgate
 xgateoff pregate pre vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xpre1 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xpre2 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xpre3 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xpre4 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xpre5 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xpre6 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xpre7 replica pregate vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xpre1 replica pregate vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpre2 replica pregate vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpre3 replica pregate vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpre4 replica pregate vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpre5 replica pregate vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpre6 replica pregate vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpre7 replica pregate vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
 * 13 uA per Nx, the input device's density with V_REF on top
 xqrep1 replica replica vss vss npn13G2 Nx=5
 xqrep2 replica replica vss vss npn13G2 Nx=5

@@ -3,9 +3,9 @@
 .subckt ptat_core ea pgate vref pd pdb vdd vss
 
 * branch mirrors and reference copy
-xpa na pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
-xpb nb pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
-xpref vref pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpa na pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
+xpb nb pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
+xpref vref pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 
 * Qa, 12 x Nx 1
 xqa0 na na vss vss npn13G2 Nx=1
@@ -115,16 +115,17 @@ xrr4 rr4 rr5 vss rsil w=2u l=7u
 xrr5 rr5 vss vss rsil w=2u l=7u
 
 * error amplifier, Qb side on the diode half
-* 200 um2 each, because the offset adds straight to delta-VBE. At ss, -20 C the pair's VGS is
-* 0.54 V (0.29 V over VTH), and its drain sits at pgate, which leaves xm2 about 20 mV of margin.
-xm1 mirror nb tail vss sg13_lv_nmos w=20u l=10u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
-xm2 ea na tail vss sg13_lv_nmos w=20u l=10u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
+* 400 um2 each, because the offset adds straight to delta-VBE. W/L 4 keeps the pair's VGS low enough
+* at ff, 85 C for the tail units to stay saturated; its drain sits at pgate, which the wide copies
+* hold high enough at ss, -20 C for xm2.
+xm1 mirror nb tail vss sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+xm2 ea na tail vss sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
 * unit density, so the mirror node sits at pgate's level
-xml1 mirror mirror vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=17.4p ad=17.4p ps=123.48u pd=123.48u
-xml2 ea mirror vdd vdd sg13_lv_pmos w=60u l=2u ng=6 as=17.4p ad=17.4p ps=123.48u pd=123.48u
+xml1 mirror mirror vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
+xml2 ea mirror vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
 
 * tail from a pgate copy, 2:3
-xptail tailbias pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xptail tailbias pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 xnb1 tailbias tailbias vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
 xnb2 tailbias tailbias vss vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u
 xnt0 tail tailbias tailfoot vss sg13_lv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=41.16u pd=41.16u

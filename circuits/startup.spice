@@ -10,7 +10,7 @@ xpdbp pdb pd vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.65p ad=0.65p ps=5.64
 * detector and timer bias, one pgate copy into 8 NMOS units
 * This copy stays on while enabled. Switching it off after the wake stepped pgate by 5 mV
 * and the PTAT current by 5% for 0.2 us, right at the buffer's handover.
-xpdetect timerbias pgate vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=23.2p ad=23.2p ps=164.64u pd=164.64u
+xpdetect timerbias pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 xnd0 timerbias timerbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xnd1 timerbias timerbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xnd2 timerbias timerbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -55,7 +55,7 @@ xsgb8 sgb8 sgb9 vss rhigh w=0.5u l=9.4u
 xsgb9 sgb9 vss vss rhigh w=0.5u l=9.4u
 xsgnpn sgsense sgdiv vss vss npn13G2 Nx=1
 * 1/16 unit, 2.9 uA against the npn
-xsgref sgsense pgate vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xsgref sgsense pgate vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 * held in power-down, where both sides are off and the node would float
 xsgoff sgsense pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xgoodn good sgsense vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.21p ad=0.21p ps=2.06u pd=2.06u

@@ -262,16 +262,12 @@ that extraction.
        buffer's input pair at 0.160 V against 0.167 V; at slow the PTAT pair kept 20 mV.
      - serious
      - The buffer's inputs are lifted by matched PMOS followers and its output stage takes its cascode
-       bias from a PMOS diode (the note on the buffer in saturation). The PTAT core is *open*: a
-       resistor tail with wider pgate copies met the row at every corner, but its current does not
-       follow the branch current, and the amplifier's offset then spread gm R_E past its row; two
-       earlier candidates failed gm_re or the wake, and copies twice as wide with a 40u/10u pair met
-       the row and gm_re but left the enabled operating point failing in some runs. With the transient
-       operating point that circuit met the row on the rc extraction (122, 51 and 61 mV) with gm_re and
-       loops inside theirs, but the search of ac and noise, which signoff runs as decks, failed at slow
-       (the note on the PTAT amplifier in saturation).
-     - the project's row ``saturation``, 50 mV or more at tt, slow and fast, listed in
-       ``signoff/pending`` with its attempts
+       bias from a PMOS diode (the note on the buffer in saturation). In the PTAT core every pgate copy
+       is twice as wide (160u/2u, and the copies in the base buffer and startup block at the same
+       density), with the loads at 120u/2u and the pair at 40u/10u, the sixth attempt: 122.2, 50.6 and
+       60.6 mV at tt, slow and fast on the rc extraction. Five earlier attempts failed gm_re, the wake
+       or the operating point (the note on the PTAT amplifier in saturation).
+     - the project's row ``saturation``, 50 mV or more at tt, slow and fast, on the rc extraction
    * - 37
      - Qb ran at 0.18 uA per emitter at fast, VBE 0.520 V, under the 0.63 uA per emitter that the
        model card's 0.65 V floor means.
@@ -331,9 +327,9 @@ that extraction.
      - ngspice's search still fails in some samples, and its own transient fallback starts from the
        failed search's NaN. The enabled operating point of wake, ramp, gm_re and saturation is now
        found by a transient of 20 us from the supplies on (``optran 0 0 0``), as the circuit finds it.
-       ngspice linearises wrongly after such an operating point, so the model's decks and loops hand it
-       to the search as nodesets, and ac, noise and two_tone keep the search alone (the note on the
-       enabled operating point). The whole LNA is judged on the rc extraction.
+       ngspice linearises wrongly after such an operating point, so the model's decks, loops, ac, noise,
+       two_tone and base_z hand it to the search as nodesets (the note on the enabled operating point).
+       The whole LNA is judged on the rc extraction.
      - every row of ``signoff/lna.toml`` at tt, slow and fast and every mismatch sample, on the rc
        extraction
    * - 44

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches netlist.tcl]
 source [file join [file dirname $here] benches command.tcl]
+source [file join [file dirname $here] benches seeded.tcl]
 source [file join $here cases netlist_cases.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] command-test-[pid]]
@@ -68,6 +69,13 @@ foreach {label text} [list \
 }
 set figures [command::figures "x\ngm_re = 3.3e-01\ni_in_ma = 0.56\nError = 2\n"]
 check "figures are the name = number lines" {[llength $figures] == 3 && [lindex $figures 0] eq "gm_re = 3.3e-01"} "got '$figures'"
+
+# a seeded testbench reads its figures from print, echo and meas lines, and fails on one that is no number
+set log "Doing analysis at TEMP = 27\ns11_max_db          =  -2.082e+01 from=  2.350e+09 to=  2.500e+09\ngain_centre_db      =  1.834e+01\nnf_db = 2.6569\n* a comment = 1\ngain_db\[0\] = 1"
+set got [figures $log]
+check "seeded: meas, find and print lines read, the rest not" \
+    {$got eq {{s11_max_db = -2.082e+01} {gain_centre_db = 1.834e+01} {nf_db = 2.6569}}} "got '$got'"
+check "seeded: a figure that reads as no number fails" {[catch {figures "mu_min = nan"} message] && [string match *mu_min* $message]} "no error"
 
 # a continuation joins the statement before it, over a comment between them; the comment stays
 set joined [netlist::logical_lines "xq1 c b\n* a comment\n+ e vss npn13G2\n\nr1 a b 1k"]

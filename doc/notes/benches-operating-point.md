@@ -80,3 +80,20 @@ from the transient, but in one sample the search's own fallback was still runnin
 model's circuit decks and loops, which need the search's small-signal model, seed it instead
 (`command::run_seeded`): the transient's operating point goes to the search as a .nodeset on every node,
 and the search then converges at once.
+
+A 50 ns cap on the transient's step, in place of 10 ns, read gm R_E at slow without mismatch (a gm_re
+deck of the sixth PTAT attempt on the rc extraction, run by hand) 2.5 parts in 10^8 from the 10 ns run,
+in 24.4 s instead of 31.7 s, but the ac testbench's seed transient at tt then stopped with 'timestep too
+small' (a signoff run of that tree, stopped there), so the cap stays at 10 ns. 5 us in place of 20 us
+moved gm R_E by 4 parts in 10^4, which the HBTs' thermal settling would explain (not checked further), so
+the 20 us stay too.
+
+## The RF testbenches seeded too
+
+The sixth PTAT attempt (the note on the PTAT amplifier in saturation) left ngspice's search failing at
+slow in ac and noise, which signoff ran as decks, so a failure voided them. ac, noise, two_tone and
+base_z now run as commands (`tclsh benches/seeded.tcl NAME`), which write the same deck with signoff's
+header and netlist and run it through `command::run_seeded`; two_tone's IIP3 script runs on the command's
+folder afterwards, as signoff ran it after the deck. The decks are unchanged. The function testbench
+starts powered down, where the search converges, and stays a deck.
+

@@ -67,7 +67,9 @@ point (the note on the enabled operating point):
   ngspice's search as a .nodeset, which then converges at once and gives the small-signal model that
   their ac and noise analyses need. The model's deck at fast, whose search had failed after 16
   minutes, ran whole in 79 s with its noise figure equal to the noise testbench's;
-- ac, noise and two_tone keep the search alone, which converges at tt, slow and fast.
+- ac, noise and two_tone kept the search alone at first, which converged at tt, slow and fast; with the
+  sixth PTAT attempt it failed at slow in ac and noise, and they, two_tone and base_z are now seeded in
+  the same way, run as commands (the note on the enabled operating point).
 
 With these, signoff/lna.toml simulates lna_core on its rc extraction, and every row of the whole LNA is
 judged with the wiring resistance.

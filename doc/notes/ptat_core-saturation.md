@@ -127,7 +127,7 @@ tail units in triode at fast, and the saturation row stays open in signoff/pendi
 attempts. An operating point that does not depend on ngspice's search is what the next attempt needs
 first.
 
-## Sixth attempt, not kept
+## Sixth attempt, kept
 
 The fifth attempt's circuit again, now that wake, ramp, gm_re and saturation find the enabled operating
 point by a transient from the supplies on (the note on the enabled operating point), on the rc
@@ -146,4 +146,13 @@ ngspice's search for their operating point failed, and those decks, which signof
 need the search's small-signal model, have no transient to fall back on. The current design's search
 converges there. So this attempt waits for ac, noise and two_tone to seed their search as the model's
 decks and loops do (`command::run_seeded`), which means running them as commands.
+
+With ac, noise, two_tone and base_z seeded in that way (the note on the enabled operating point), a
+`signoff run signoff/lna.toml --only spec` of this change met every row, the saturation row with it:
+122.2, 50.6 and 60.6 mV at tt, slow and fast, xm2 at slow again; gm R_E 0.3054 to 0.3535 over the 90
+samples, the wake 0.50 to 0.66 us and the PTAT loop 69.0 to 75.6 deg. The circuit is kept: every pgate
+copy in the design at W/L 80 (160u/2u, 16 fingers, and the copies in the base buffer and the startup block
+at the same density), the loads xml1 and xml2 at 120u/2u and the pair at 40u/10u. The slow corner's
+margin is 0.6 mV over the row, so a change that lowers pgate at ss, -20 C or raises na there will show in
+the saturation row first.
 

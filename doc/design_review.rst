@@ -328,7 +328,8 @@ that extraction.
        failed search's NaN. The enabled operating point of wake, ramp, gm_re and saturation is now
        found by a transient of 20 us from the supplies on (``optran 0 0 0``), as the circuit finds it.
        ngspice linearises wrongly after such an operating point, so the model's decks, loops, ac, noise,
-       two_tone and base_z hand it to the search as nodesets (the note on the enabled operating point).
+       two_tone, base_z and the core's own core_loop hand it to the search as nodesets (the note on the
+       enabled operating point).
        The whole LNA is judged on the rc extraction.
      - every row of ``signoff/lna.toml`` at tt, slow and fast and every mismatch sample, on the rc
        extraction

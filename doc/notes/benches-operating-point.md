@@ -86,7 +86,13 @@ deck of the sixth PTAT attempt on the rc extraction, run by hand) 2.5 parts in 1
 in 24.4 s instead of 31.7 s, but the ac testbench's seed transient at tt then stopped with 'timestep too
 small' (a signoff run of that tree, stopped there), so the cap stays at 10 ns. 5 us in place of 20 us
 moved gm R_E by 4 parts in 10^4, which the HBTs' thermal settling would explain (not checked further), so
-the 20 us stay too.
+the 20 us stay too. Newton's iteration first, with the transient only where it fails (`optran 1 0 0 10n
+20u 0`), would spare most runs the transient, but in that deck Newton failed from zero and the transient
+that followed it stopped with 'timestep too small' after 104 s; with gmin stepping too (`optran 1 1 0`),
+the deck of gm_re's slow sample 1 from the CI run of 35b0cd8 failed both gmin steppings and then the
+transient, after 84 s. These transients, about 25 s a run in
+some 170 runs of gm_re, wake, ramp and saturation at every corner and sample, are much of what puts CI over
+30 minutes (the README's testbench times).
 
 ## The RF testbenches seeded too
 
@@ -96,4 +102,10 @@ base_z now run as commands (`tclsh benches/seeded.tcl NAME`), which write the sa
 header and netlist and run it through `command::run_seeded`; two_tone's IIP3 script runs on the command's
 folder afterwards, as signoff ran it after the deck. The decks are unchanged. The function testbench
 starts powered down, where the search converges, and stays a deck.
+
+signoff/lna_core.toml's core_loop, the PTAT loop with the base buffer and startup block from their
+schematics, ran as a deck too. In the CI run of 35b0cd8 its search failed at fast after seven minutes, and
+the lna_core configuration ended SIGNOFF FAIL, though a signoff run of the same circuit on a worktree had
+passed (the difference was not found). It is seeded in the same way now, and its deck at fast from that
+run, seeded by hand, read 70.1 deg in 36 s.
 

@@ -36,8 +36,8 @@ set i_final = "$&i_op"
 let supply_v = v(vdd)
 set supply = "$&supply_v"
 
-* A 10 ns cap on the step: the step control keeps it short through each wake, and the run spends its
-* time in the idle power-down after 6 us. Against a 2 ns cap, at tt on the rc extraction, the settling
+* A 10 ns cap on the step; the step control shortens it where the circuit moves. Against a 2 ns cap,
+* at tt on the rc extraction without mismatch, run by hand, the settling
 * times moved by under 1 ns, the supply power by 2 parts in 10^5 and the power-down current by 0.01%,
 * and the run took two thirds of the time.
 tran 1n 16u 0 10n

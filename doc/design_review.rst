@@ -7,7 +7,7 @@ that cross blocks. Both rounds worked by hand and from the kit's model files. Ea
 the testbench or run that covers it in this project. A finding marked *open* is listed in
 ``signoff/pending``. Rows 16 to 27 come from the review of the first cut, whose figures were measured on
 it, and from drawing the core. Rows 32 to 40 come from the review of the drawn core with its wiring
-resistance, and from the change that followed it, and rows 41 to 46 from simulating the whole LNA on
+resistance, and from the change that followed it, and rows 41 to 47 from simulating the whole LNA on
 that extraction.
 
 .. list-table::
@@ -358,4 +358,13 @@ that extraction.
      - serious
      - The feeds are 80u/4u, the same W/L with four times the area: the offset's standard deviation fell
        from 0.197 to 0.176 mV at slow, and sample 14's to 0.54 mV (the note on the feeds' mismatch).
+       With every pgate copy doubled for the saturation row (row 36) they are 160u/4u.
      - ``gm_re`` over its 30 mismatch samples at tt, slow and fast, on the rc extraction
+   * - 47
+     - Opened at its input pair's gate, the base buffer keeps 35.3 deg of phase margin at ff_cold_high
+       (fast mode, 4.7 MHz) and 44.9 deg at tt_rsil_high_hbt_slow, two crossings outside the sign-off
+       corners, where it keeps 47.3 to 50.4 deg.
+     - serious
+     - *open*: not run down in this change; listed in ``signoff/pending`` (the note on the wake at
+       ff_cold_high, doc/crossings.md).
+     - ``make crossings`` on commit 4c85f88

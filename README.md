@@ -79,24 +79,33 @@ to be run by hand beforehand.
 | `make plots` | the datasheet's curves from `build/sweeps` | gnuplot (installed if missing) |
 | `make datasheet` | the datasheet and the headline table below, from a whole run (`FROM=` a clone that `.ci/run` ran in) | tcllib (installed if missing) |
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. `.ci/run` took 17 minutes
-on 8 cores for commit 3880b90, `signoff run signoff/lna.toml` 11 minutes of that for its rows and 5 for its
-faults. `make` takes about 2 minutes, and one testbench at one corner, such as `signoff sim
-signoff/lna.toml ac --corner tt`, from seconds to a few minutes. `make sweeps` took 41 minutes at commit
-1ea275e. The testbenches of that CI run, every corner and sample added up (from the run folders' file
-times):
+`make check` is the test command, and `.ci/run` calls it on a clean clone. `.ci/run` took 78 minutes
+on 8 cores for commit 4c85f88, with `make crossings` running beside it at the lowest priority:
+`signoff run signoff/lna.toml` took 30 minutes for its rows and 47 for its planted faults. That is far
+over the 30 minutes that CI should take, and it is not met. Most of the faults' time is ref_unit_short,
+which runs the gm_re row's 90 samples again, one or two at a time as seen while it ran, and gm_re, wake, ramp and saturation
+each find their operating point by a 20 us transient from the supplies on in every run, because ngspice's
+search fails in some samples of the extraction with wiring resistance; the cheaper ways tried are in the
+note on the enabled operating point. `make` took 7.6 minutes on a fresh clone of 4c85f88, and one
+testbench at one corner, such as `signoff sim signoff/lna.toml ac --corner tt`, from seconds to a few
+minutes. `make sweeps` took 41 minutes at commit 1ea275e. The testbenches of the CI run of 35b0cd8, whose
+signoff/lna.toml and circuits are those of 4c85f88, with nothing beside it but three single-thread ngspice
+runs of under two minutes each, every corner and sample added up
+(from the run folders' file times):
 
 | Testbench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| wake | 33 | 34 | 1.3 |
-| two_tone | 3 | 13 | 5.1 |
-| function | 3 | 13 | 4.3 |
-| model | 3 | 11 | 4.7 |
-| ramp | 30 | 6 | 0.5 |
-| re_sweep (eight points at once) | 1 | 2.1 | 2.1 |
-| gm_re | 90 | 2.1 | under 0.1 |
-| flow | 1 | 0.8 | 0.8 |
-| loops, ac, noise, saturation, logic, reset | 14 | 0.9 | 0.3 |
+| wake | 33 | 54 | 3.2 |
+| gm_re | 90 | 48 | 0.7 |
+| function | 3 | 28 | 13.1 |
+| ramp | 30 | 27 | 1.0 |
+| model | 3 | 23 | 8.0 |
+| two_tone | 3 | 19 | 6.6 |
+| loops | 3 | 3.3 | 1.3 |
+| re_sweep (eight points at once) | 1 | 2.2 | 2.2 |
+| ac, noise, saturation | 9 | 5.7 | 0.8 |
+| flow | 1 | 0.9 | 0.9 |
+| logic, reset | 2 | under 0.1 | under 0.1 |
 
 The figures come from these netlists:
 
@@ -130,18 +139,18 @@ HBT section as the datasheet lists them.
 
 <!-- headline table: typed out by make datasheet -->
 
-From the signoff run on commit 3880b90, finished 2026-12-25 07:27 UTC, which ended SIGNOFF OPEN on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+From the signoff run on commit 4c85f88, finished 2026-12-25 16:24 UTC, which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -26.6 | -17.03 | -21.19 | met |
-| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 19.17 | 18.05 | 15.76 | met |
-| NF at 2.44 GHz | at most 5 dB | 3.105 | 2.357 | 4.102 | met |
-| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.244 | -1.222 | 0.588 | met |
-| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3166 to 0.3565 | 0.3256 to 0.368 | 0.3105 to 0.3487 | met |
-| wake, en to core current within 5% | at most 1.0 us | 0.2467 | 0.6317 | 0.205 | met |
-| supply power, enabled | at most 1.6 mW | 1.392 |  |  | met |
-| power-down current, stretch | at most 100 nA |  |  | 410 | missed (stretch) |
+| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -27.73 | -20.83 | -21.09 | met |
+| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 18.67 | 17.14 | 15.74 | met |
+| NF at 2.44 GHz | at most 5 dB | 3.385 | 2.657 | 4.337 | met |
+| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | -0.078 | -1.27 | -0.029 | met |
+| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3102 to 0.3415 | 0.3167 to 0.3535 | 0.3054 to 0.3335 | met |
+| wake, en to core current within 5% | at most 1.0 us | 0.498 | 0.6566 | 0.5246 | met |
+| supply power, enabled | at most 1.6 mW | 1.357 |  |  | met |
+| power-down current, stretch | at most 100 nA |  |  | 509.8 | missed (stretch) |
 
 <!-- end of headline table -->
 

@@ -4,11 +4,12 @@ The corners of the sign-off pair the process with the supply and temperature tha
 crossings below pair them the other way, and set the passives against the transistors. Each block's
 shortest testbench runs at each of them, outside CI, with `make crossings` (gm_re with 30 mismatch
 samples, loops, wake with 10 samples for its own row, ac and two_tone). The figures below come from the
-run of `make crossings` on commit 1de7838, with the core extracted from its layout (capacitance only, as then
-in signoff/lna.toml), the base buffer with its input followers, and the wire inductances of
-circuits/lna.spice. "void" marks a run whose operating point did not converge. They have not been rerun
-since signoff/lna.toml moved to the rc extraction and the base buffer gained its 7.4 pF inputs (the note
-on the buffer's local loop), so they describe that earlier design (signoff/pending, crossings_rerun).
+run of `make crossings` on commit 4c85f88, with the core extracted from its layout with its wiring
+resistance, as in signoff/lna.toml, the other blocks from their schematics, and the wire inductances of
+circuits/lna.spice. That run went at the lowest priority beside a CI run, and three of its runs, ac at
+ss_hot_low and two_tone at ss_cold_high and ss_hot_low, reached signoff's 30 minute limit while the CI run
+held the processor; they were run again with `signoff sim crossings/lna_crossings.toml` on the same
+commit (marked *). Every operating point converged.
 
 | Crossing | Process | vdd | Temperature | rsil | cap_cmim | HBT |
 |---|---|---|---|---|---|---|
@@ -23,18 +24,18 @@ on the buffer's local loop), so they describe that earlier design (signoff/pendi
 
 | Row | Limit | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | tt_rsil_low_hbt_fast | tt_rsil_high_hbt_slow |
 |---|---|---|---|---|---|---|---|
-| S11, dB | -10 or less | -17.3 | -25.6 | -21.2 | -20.6 | void | -29.2 |
-| gain, dB | 10 or more | 18.1 | 15.2 | 15.8 | 18.5 | void | 17.8 |
-| IIP3, dBm | -3 or more | -1.06 | +1.51 | +0.68 | -0.44 | +0.64 | +0.11 |
-| gm R_E, 30 samples | 0.30 to 0.37 | 0.318 to 0.361 | 0.310 to 0.346 | 0.309 to 0.344 | 0.312 to 0.353 | 0.310 to 0.349 | 0.314 to 0.353 |
-| wake, us | 1.0 or less | 0.31 | 0.39 | 0.27 | **1.97** | void | 0.24 |
-| wake, 10 samples, us | 1.0 or less | 0.29 to 0.49 | 0.37 to 0.56 | 0.26 to 0.47 | **1.91 to 1.99** | 0.25 to 0.48 | 9 of 10, one void |
-| wake after a 125 ns gap, us | 1.0 or less | 0.31 | 0.40 | 0.26 | **1.84** | void | 0.24 |
-| supply power, mW | | 1.63 | 1.42 | 1.18 | 1.35 | void | 1.25 |
-| PTAT loop phase margin, deg | 45 or more | void | 75.5 | 68.5 | 68.0 | 70.6 | 68.9 |
-| buffer loop phase margin, deg | 45 or more | void | 54.0 | 52.3 | **40.7** | 54.5 | 49.4 |
-| mu, least to 100 GHz | 1 or more | 1.012 | 1.012 | 1.012 | 1.012 | void | 1.012 |
-| power-down current, nA | | 8 | 52 | 387 | 24 | void | 24 |
+| S11, dB | -10 or less | -21.0 | -25.8* | -21.0 | -23.0 | -23.9 | -27.0 |
+| gain, dB | 10 or more | 17.2 | 14.8* | 15.8 | 18.2 | 17.2 | 17.6 |
+| IIP3, dBm | -3 or more | -1.15* | +1.25* | +0.03 | -0.97 | +0.56 | -0.66 |
+| gm R_E, 30 samples | 0.30 to 0.37 | 0.314 to 0.351 | 0.308 to 0.336 | 0.306 to 0.334 | 0.309 to 0.346 | 0.307 to 0.338 | 0.312 to 0.344 |
+| wake, us | 1.0 or less | 0.52 | 0.71 | 0.34 | 0.47 | 0.51 | 0.47 |
+| wake, 10 samples, us | 1.0 or less | 0.30 to 0.59 | 0.69 to 0.72 | 0.33 to 0.61 | 0.33 to 0.65 | 0.34 to 0.60 | 0.38 to 0.57 |
+| wake after a 125 ns gap, us | 1.0 or less | 0.53 | 0.73 | 0.61 | 0.48 | 0.53 | 0.41 |
+| supply power, mW | | 1.53 | 1.43 | 1.19 | 1.30 | 1.53 | 1.22 |
+| PTAT loop phase margin, deg | 45 or more | 74.1 | 74.0 | 70.5 | 71.1 | 73.6 | 70.4 |
+| buffer loop phase margin, deg | 45 or more | 48.6 | 51.5 | 47.1 | **35.3** | 50.7 | **44.9** |
+| mu, least to 100 GHz | 1 or more | 1.012 | 1.012* | 1.012 | 1.012 | 1.012 | 1.012 |
+| power-down current, nA | | 10 | 66 | 481 | 31 | 30 | 29 |
 
 ## Cases found here
 
@@ -51,10 +52,14 @@ wake testbench's final current is wrong and its gap measure finds nothing. Every
 converged these three but lost others in a second run (see the note on the enabled operating point),
 so the limits stay at ngspice's defaults and the cases are listed in signoff/pending.
 
-The run on commit 1de7838 found the base buffer's fast mode at 40.7 deg of phase margin at
-ff_cold_high, crossing over at 4.4 MHz (53 deg before the buffer's input followers went in), and the
-wake there at 1.91 to 1.99 us, twice its limit. Over the crossings the fast mode now crosses over at 2.1
-to 4.4 MHz. At tt, slow and fast it keeps 52 to 54 deg and the wake 0.2 to 0.65 us. Why the wake at
-ff_cold_high takes 2 us was not run down; it is listed in signoff/pending. The operating point did not
-converge in ac and in wake at tt_rsil_low_hbt_fast, in loops at ss_cold_high, and in wake sample 1 at
-tt_rsil_high_hbt_slow (the note on the enabled operating point).
+The run on commit 1de7838, on the capacitance-only extraction and the base buffer before its local-loop
+fix, found the base buffer's fast mode at 40.7 deg of phase margin at ff_cold_high, crossing over at 4.4
+MHz, and the wake there at 1.91 to 1.99 us, twice its limit; the operating point did not converge in ac
+and wake at tt_rsil_low_hbt_fast, in loops at ss_cold_high and in wake sample 1 at tt_rsil_high_hbt_slow.
+
+The run on commit 4c85f88 converged everywhere, and the wake at ff_cold_high is 0.33 to 0.65 us. Its
+loops testbench opens the buffer at the input pair's gate (the note on the buffer's local loop), which
+also sees the local loop through C_I, and there the buffer keeps 35.3 deg at ff_cold_high (fast mode,
+4.7 MHz; the slow mode 40.2 deg at 4.2 MHz) and 44.9 deg at tt_rsil_high_hbt_slow (fast mode, 3.5 MHz),
+under the row's 45 deg. At tt, slow and fast its worse mode keeps 47.3 to 50.4 deg (CI run of 4c85f88). The two are listed in
+signoff/pending; they were not run down in this change.

@@ -85,15 +85,15 @@ PTAT core's delta-VBE rests on the model's extrapolation there (the note on Qb's
 
 | Corner | Input devices | Qa | Qb |
 |---|---|---|---|
-| tt | 8.95 to 10.08 uA | 3.89 to 4.16 uA | 0.19 to 0.21 uA |
-| slow | 9.82 to 11.10 uA | 4.29 to 4.59 uA | 0.21 to 0.23 uA |
-| fast | 8.25 to 9.25 uA | 3.56 to 3.80 uA | 0.18 to 0.19 uA |
+| tt | 8.51 to 9.40 uA | 3.66 to 3.87 uA | 0.19 to 0.20 uA |
+| slow | 8.96 to 10.03 uA | 3.86 to 4.09 uA | 0.20 to 0.21 uA |
+| fast | 8.07 to 8.84 uA | 3.46 to 3.66 uA | 0.17 to 0.19 uA |
 
 ## Results
 
-Every figure in the tables of this section is from the signoff run on commit 3880b90, finished 2026-12-25 07:27 UTC, which ended SIGNOFF OPEN on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+Every figure in the tables of this section is from the signoff run on commit 4c85f88, finished 2026-12-25 16:24 UTC, which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 The rows judge the design as built. 'Extracted core' means that lna_core was simulated from its
-layout's extraction (Magic, capacitance only, a tool item of signoff/pending) with the base buffer, startup block and tank capacitor
+layout's extraction (Magic, with its wiring resistance) with the base buffer, startup block and tank capacitor
 from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
 same extracted core. Where a row ran on mismatch samples, the range over all samples is given. A row with
 one value ran at one corner only, as its limits give.
@@ -102,21 +102,21 @@ one value ran at one corner only, as its limits give.
 
 | Row | What | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|---|
-| s11 | S11, worst from 2.35 to 2.50 GHz | at most -10 dB | -26.6 | -17.03 | -21.19 | met | extracted core, other blocks schematic |
-| gain | voltage gain from the input pin into the mixer load, least from 2.40 to 2.48 GHz | at least 10 dB | 19.17 | 18.05 | 15.76 | met | extracted core, other blocks schematic |
-| nf | noise figure at 2.44 GHz, from .noise | at most 5 dB | 3.105 | 2.357 | 4.102 | met | extracted core, other blocks schematic |
-| iip3 | IIP3 from 2.40 and 2.44 GHz, worse IM3 product, each referred through the gain at its own frequency | at least -3 dBm | 0.244 | -1.222 | 0.588 | met | extracted core, other blocks schematic |
-| gm_re | gm R_E of the input device from transistors at DC, every mismatch sample (30 mismatch samples) | 0.30 to 0.37 | 0.3166 to 0.3565 | 0.3256 to 0.368 | 0.3105 to 0.3487 | met | extracted core, other blocks schematic |
-| wake | core current within 5% of final after a real-edged enable | at most 1.0 us | 0.2467 | 0.6317 | 0.205 | met | extracted core, other blocks schematic |
-| power | supply power, enabled, from a transient | at most 1.6 mW | 1.392 |  |  | met | extracted core, other blocks schematic |
-| function | whole circuit from power-down, large-signal gain of a 2.44 GHz tone into the mixer load | at least 10 dB | 19.54 | 18.73 | 17.05 | met | extracted core, other blocks schematic |
-| re_sweep_peak | gm R_E at the IIP3 peak of a schematic sweep of R_E | 0.27 to 0.40 | 0.3638 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
-| exponential_law | IIP3 with gm R_E raised to 1, within 2 dB of -6.7 dBm | -8.7 to -4.7 dBm | -5.356 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
-| ptat_loop | phase margin of the PTAT core's error-amplifier loop | at least 45 deg | 69.26 | 74.19 | 67.56 | met | extracted core, other blocks schematic |
-| buffer_loop | phase margin of the base-buffer loop | at least 45 deg | 52.5 | 54.27 | 51.82 | met | extracted core, other blocks schematic |
+| s11 | S11, worst from 2.35 to 2.50 GHz | at most -10 dB | -27.73 | -20.83 | -21.09 | met | extracted core, other blocks schematic |
+| gain | voltage gain from the input pin into the mixer load, least from 2.40 to 2.48 GHz | at least 10 dB | 18.67 | 17.14 | 15.74 | met | extracted core, other blocks schematic |
+| nf | noise figure at 2.44 GHz, from .noise | at most 5 dB | 3.385 | 2.657 | 4.337 | met | extracted core, other blocks schematic |
+| iip3 | IIP3 from 2.40 and 2.44 GHz, worse IM3 product, each referred through the gain at its own frequency | at least -3 dBm | -0.078 | -1.27 | -0.029 | met | extracted core, other blocks schematic |
+| gm_re | gm R_E of the input device from transistors at DC, every mismatch sample (30 mismatch samples) | 0.30 to 0.37 | 0.3102 to 0.3415 | 0.3167 to 0.3535 | 0.3054 to 0.3335 | met | extracted core, other blocks schematic |
+| wake | core current within 5% of final after a real-edged enable | at most 1.0 us | 0.498 | 0.6566 | 0.5246 | met | extracted core, other blocks schematic |
+| power | supply power, enabled, from a transient | at most 1.6 mW | 1.357 |  |  | met | extracted core, other blocks schematic |
+| function | whole circuit from power-down, large-signal gain of a 2.44 GHz tone into the mixer load | at least 10 dB | 19.11 | 17.82 | 16.97 | met | extracted core, other blocks schematic |
+| re_sweep_peak | gm R_E at the IIP3 peak of a schematic sweep of R_E | 0.27 to 0.40 | 0.3642 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
+| exponential_law | IIP3 with gm R_E raised to 1, within 2 dB of -6.7 dBm | -8.7 to -4.7 dBm | -5.34 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
+| ptat_loop | phase margin of the PTAT core's error-amplifier loop | at least 45 deg | 72.59 | 75.63 | 69.04 | met | extracted core, other blocks schematic |
+| buffer_loop | phase margin of the base-buffer loop | at least 45 deg | 48.51 | 50.38 | 47.32 | met | extracted core, other blocks schematic |
 | rf_stability | Edwards-Sinsky mu of the amplifier, least from 0.1 to 20 GHz | at least 1 | 1.012 | 1.012 | 1.012 | met | extracted core, other blocks schematic |
 | startup | PTAT start-up: core current within 5% of final after a 10 us supply ramp ends, every mismatch sample (10 mismatch samples) | at most 1.0 us | 0 to 0 | 0 to 0 | 0 to 0 | met | extracted core, other blocks schematic |
-| model | IIP3 of the Verilog-A model against the transistors, same corner, magnitude of the difference | at most 3 dB | 1.781 | 0.743 | 1.543 | met | model against transistors (extracted core) |
+| model | IIP3 of the Verilog-A model against the transistors, same corner, magnitude of the difference | at most 3 dB | 1.833 | 0.972 | 1.499 | met | model against transistors (extracted core) |
 | logic_bench | failed checks of the wake sequencer's self-checking bench | at most 0 | 0 |  |  | met | RTL in Icarus |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | met | RTL in Icarus |
 | setup_slow | worst setup slack, slow corner | at least 0 ns | 22.4 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
@@ -124,19 +124,19 @@ one value ran at one corner only, as its limits give.
 | setup_fast | worst setup slack, fast corner | at least 0 ns | 22.88 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
 | hold_fast | worst hold slack, fast corner | at least 0 ns | 0.1459 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
 | routing | detailed-route violations | at most 0 | 0 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
-| iip3_stretch | IIP3, stretch | at least 1 dBm | 0.244 | -1.222 | 0.588 | missed (stretch) | extracted core, other blocks schematic |
-| pd_current | supply current in power-down, from a transient, stretch | at most 100 nA |  |  | 410 | missed (stretch) | extracted core, other blocks schematic |
-| wake_mismatch | core current within 5% of final after a real-edged enable, every mismatch sample, so the fast-mode trim is seen (10 mismatch samples) | at most 1.0 us | 0.3355 to 0.4815 | 0.6212 to 0.6428 | 0.2082 to 0.519 | met | extracted core, other blocks schematic |
-| wake_gap | core current within 5% of final after en returns from a 125 ns low, the shortest that lna_wake gives | at most 1.0 us | 0.2932 | 0.5691 | 0.2656 | met | extracted core, other blocks schematic |
+| iip3_stretch | IIP3, stretch | at least 1 dBm | -0.078 | -1.27 | -0.029 | missed (stretch) | extracted core, other blocks schematic |
+| pd_current | supply current in power-down, from a transient, stretch | at most 100 nA |  |  | 509.8 | missed (stretch) | extracted core, other blocks schematic |
+| wake_mismatch | core current within 5% of final after a real-edged enable, every mismatch sample, so the fast-mode trim is seen (10 mismatch samples) | at most 1.0 us | 0.4021 to 0.5878 | 0.6398 to 0.6643 | 0.2709 to 0.6033 | met | extracted core, other blocks schematic |
+| wake_gap | core current within 5% of final after en returns from a 125 ns low, the shortest that lna_wake gives | at most 1.0 us | 0.5079 | 0.6399 | 0.5303 | met | extracted core, other blocks schematic |
 | function_ready | wake to ready in the function bench, lna_wake in d_cosim: 40 clocks at 32 MHz after en, and en within five clocks of wake | 1.25 to 1.41 us | 1.392 | 1.392 | 1.392 | met | extracted core, other blocks schematic |
-| saturation | least VDS - VDSsat over the biased MOS devices named in the saturation testbench, enabled, so that none sits in triode | at least 50 mV | 48.24 | 20.36 | -19.25 | not met, open | extracted core, other blocks schematic |
+| saturation | least VDS - VDSsat over the biased MOS devices named in the saturation testbench, enabled, so that none sits in triode | at least 50 mV | 122.2 | 50.64 | 60.63 | met | extracted core, other blocks schematic |
 | rf_stability_wide | Edwards-Sinsky mu, least from 10 MHz to 100 GHz, with the base, ground and supply wire inductances of the top level | at least 1 | 1.012 | 1.012 | 1.012 | met | extracted core, other blocks schematic |
 
 ### The drawn core alone (`signoff/lna_core.toml`)
 
 | Row | What | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|---|
-| core_ptat_loop | phase margin of the PTAT core's loop, measured on the extracted core with the mirror gates of the base buffer and startup block as its load | at least 45 deg | 70.79 | 75.43 | 69.06 | met | extracted core alone |
+| core_ptat_loop | phase margin of the PTAT core's loop, measured on the extracted core with the mirror gates of the base buffer and startup block as its load | at least 45 deg | 72.68 | 75.69 | 70.14 | met | extracted core alone |
 
 The blocks base_buffer, startup and tank are not drawn yet. Each has a configuration of its own whose rows judge its extracted layout and stand open in signoff/pending until it is drawn. In the same run: SIGNOFF OPEN on signoff/base_buffer.toml, SIGNOFF OPEN on signoff/startup.toml, SIGNOFF OPEN on signoff/tank.toml.
 

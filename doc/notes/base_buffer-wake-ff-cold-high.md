@@ -8,3 +8,10 @@ and the wake 0.2 to 0.65 us, so no row of the sign-off fails.
 
 The cause was not run down: the followers' output pole and the lower margin are the first suspects. The
 case is listed in signoff/pending and in doc/crossings.md.
+
+`make crossings` on commit 4c85f88, with the buffer's 7.4 pF inputs (the note on the buffer's local
+loop), the PTAT core's wider pgate copies and the core extracted with its wiring resistance, found the
+wake at ff_cold_high at 0.33 to 0.65 us over its 10 samples and 0.48 us after the gap, inside the row.
+Which change cured it was not isolated. The buffer's margin there, now read at the input pair's gate,
+is 35.3 deg in the fast mode and 40.2 deg in the slow mode, under the row's 45 deg; that stands in
+signoff/pending as crossing_buffer_loop (doc/crossings.md).

@@ -36,7 +36,7 @@ xsfastr vref fast nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 * Each lifts its input by one VSG, 0.20 V at fast and 0.39 V at slow, so the pair can run in weak
 * inversion and still keep its drains above the loads' VGS. The wells sit on the followers' own
 * sources, which track the gates, so a supply ramp is not coupled into the 210 kohm inputs.
-* half the tail's current. Twice the length of the other pgate copies, at their W/L: the two feeds'
+* half the tail's current: twice the length of the other pgate copies, at half their W/L. The two feeds'
 * mismatch moves the followers' VSG apart, which is the buffer's offset (the note on the feeds'
 * mismatch), and their absolute current sets only a shift common to both inputs.
 xfeedin shiftin pgate vdd vdd sg13_lv_pmos w=160u l=4u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u

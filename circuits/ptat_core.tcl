@@ -11,7 +11,7 @@ set qa_units 12
 set qb_units 24
 set unit "rsil w=2u l=7u"
 # W/L 80: wide enough that pgate sits high at ss, -20 C, where the error amplifier's output is pgate
-# itself; every pgate copy in the design has the same density (the note on the PTAT amplifier in saturation)
+# itself; every pgate copy in the design was doubled with it (the note on the PTAT amplifier in saturation)
 set pmos_unit "sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u"
 
 set lines {}

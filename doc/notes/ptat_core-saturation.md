@@ -147,12 +147,13 @@ need the search's small-signal model, have no transient to fall back on. The cur
 converges there. So this attempt waits for ac, noise and two_tone to seed their search as the model's
 decks and loops do (`command::run_seeded`), which means running them as commands.
 
-With ac, noise, two_tone and base_z seeded in that way (the note on the enabled operating point), a
-`signoff run signoff/lna.toml --only spec` of this change met every row, the saturation row with it:
-122.2, 50.6 and 60.6 mV at tt, slow and fast, xm2 at slow again; gm R_E 0.3054 to 0.3535 over the 90
-samples, the wake 0.50 to 0.66 us and the PTAT loop 69.0 to 75.6 deg. The circuit is kept: every pgate
-copy in the design at W/L 80 (160u/2u, 16 fingers, and the copies in the base buffer and the startup block
-at the same density), the loads xml1 and xml2 at 120u/2u and the pair at 40u/10u. The slow corner's
-margin is 0.6 mV over the row, so a change that lowers pgate at ss, -20 C or raises na there will show in
-the saturation row first.
+With ac, noise, two_tone and base_z seeded in that way (the note on the enabled operating point),
+`signoff run signoff/lna.toml --only spec` on a worktree of this change, before it was committed as
+35b0cd8, met every row, the saturation row with it: 122.2, 50.6 and 60.6 mV at tt, slow and fast, xm2
+at slow again; gm R_E 0.3054 to 0.3535 over the 90 samples, the wake 0.50 to 0.66 us and the PTAT loop
+69.0 to 75.6 deg. The CI run of 4c85f88 gave the same figures. The circuit is kept: every pgate copy in
+the design twice as wide as before (the PTAT mirrors and the tail's copy 160u/2u, and each copy in the
+base buffer and the startup block doubled, the buffer's feeds to 160u/4u), the loads xml1 and xml2 at
+120u/2u and the pair at 40u/10u. The slow corner's margin is 0.6 mV over the row, so a change that
+lowers pgate at ss, -20 C or raises na there will show in the saturation row first.
 

@@ -67,9 +67,12 @@ layout-png: layout
 # each block's shortest testbench at the crossings of the supply, temperature and process ranges,
 # outside CI; the figures land in build/crossings/spec/values.csv
 CROSSINGS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rsil_low_hbt_fast,tt_rsil_high_hbt_slow
+# supply against temperature at each process, for gm R_E's spread alone; into build/crossings_gm_re
+SUPPLY_CROSSINGS := tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_hot_high,ff_cold_low
 
 crossings: layout
 	signoff sim crossings/lna_crossings.toml gm_re loops wake ac two_tone --corner $(CROSSINGS) -j $(shell nproc) --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim crossings/lna_crossings.toml gm_re --corner $(SUPPLY_CROSSINGS) -j $(shell nproc) --out build/crossings_gm_re 2>&1 | tee build/crossings_gm_re.log
 
 # the wake sequencer through ORFS into build/flow, with its slack at both corners
 flow:

@@ -10,6 +10,7 @@ proc fail {message} {
 }
 
 package require json
+package require csv
 source [file join $root benches limits.tcl]
 
 # tables of a configuration, or a failure
@@ -56,7 +57,8 @@ proc values {path} {
         fail "$path does not start with the header row,where,value,unit,netlist"
     }
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        # a spread row's place is quoted, as in "tt, 3sigma of 30 samples"
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             fail "$path: cannot read '$line'"
         }
@@ -94,12 +96,13 @@ proc limits {spec} {
     return ""
 }
 
-# the value at one corner to four figures, or the range of a row run on mismatch samples
+# the value at one corner to four figures, or the range of a row run on mismatch samples (for a spread
+# row, the mean less and plus three standard deviations)
 proc cell {entries corner} {
     set numbers {}
     foreach entry $entries {
         lassign $entry where value
-        if {$where eq $corner || [string match "$corner *" $where] || [string match "$corner/*" $where]} {
+        if {$where eq $corner || [string match "$corner *" $where] || [string match "$corner/*" $where] || [string match "$corner,*" $where]} {
             lappend numbers $value
         }
     }
@@ -418,7 +421,7 @@ set power_text [format "From %.0f to %.0f dBm per tone at tt, the transistors' I
 
 # unit counts of the PTAT core, from its generator
 set generator [slurp [file join $root circuits ptat_core.tcl]]
-foreach name {ptat_units ref_units} {
+foreach name {ptat_units ref_units qa_units qb_units} {
     if {![regexp "set $name (\\d+)" $generator -> $name]} {
         fail "circuits/ptat_core.tcl sets no $name"
     }
@@ -462,7 +465,7 @@ temperature. The input device is biased for about 0.5 mA.
 \`\`\`
                    vdd                                        vdd
                     |                                          |
-                  L_T (off-core, Q 10)                   ptat_core: Qa 12 x Nx 1, Qb 24 x Nx 10,
+                  L_T (off-core, Q 10)                   ptat_core: Qa $qa_units x Nx 1, Qb $qb_units x Nx 10,
                     |    tank cap + 1.2 ohm              R_PTAT $ptat_units rsil units, R_REF $ref_units units,
   rfout <-----------+----||--/\\/\\-- vss                  PMOS mirrors, error amplifier
   (mixer_load)      |                                          | vref

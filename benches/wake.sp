@@ -40,6 +40,10 @@ set supply = "$&supply_v"
 * at tt on the rc extraction without mismatch, run by hand, the settling
 * times moved by under 1 ns, the supply power by 2 parts in 10^5 and the power-down current by 0.01%,
 * and the run took two thirds of the time.
+* A looser truncation-error factor for this transient alone: with the project's trtol=1 the step
+* collapsed as en fell in one mismatch draw at fast, and with ngspice's default of 7 at the handover in
+* another at tt (the note on HBT timesteps). The enabled operating point above keeps trtol=1.
+option trtol=4
 tran 1n 16u 0 10n
 let i_in = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]
 let error = abs(i_in/$i_final - 1)

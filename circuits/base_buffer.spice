@@ -41,9 +41,11 @@ xsfastr vref fast nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4
 * mismatch), and their absolute current sets only a shift common to both inputs.
 xfeedin shiftin pgate vdd vdd sg13_lv_pmos w=160u l=4u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 xfeedref shiftref pgate vdd vdd sg13_lv_pmos w=160u l=4u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
-* 1000 um2 for offset, W/L 1000 for a low shift at slow
-xfollowin vss nin shiftin shiftin sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u
-xfollowref vss nref shiftref shiftref sg13_lv_pmos w=1000u l=1u ng=100 as=290p ad=290p ps=2058u pd=2058u
+* W/L 1000 for a low shift at slow. 4000 um2 at L = 2 um for offset: the kit spreads each device's
+* length by 2 nm whatever its area, and at L = 1 um that moved the VSG as much as the threshold did.
+* Their gates see little of the area, because source and well follow them.
+xfollowin vss nin shiftin shiftin sg13_lv_pmos w=2000u l=2u ng=200 as=580p ad=580p ps=4116u pd=4116u
+xfollowref vss nref shiftref shiftref sg13_lv_pmos w=2000u l=2u ng=200 as=580p ad=580p ps=4116u pd=4116u
 
 * input stage
 xtail tail pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
@@ -51,9 +53,10 @@ xtail tail pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329
 * the loads' VGS at fast. Body on the tail, not vdd, which would add body effect at slow.
 xin1 load shiftin tail tail sg13_lv_pmos w=400u l=2.5u ng=40 as=116p ad=116p ps=823.2u pd=823.2u
 xin2 stage shiftref tail tail sg13_lv_pmos w=400u l=2.5u ng=40 as=116p ad=116p ps=823.2u pd=823.2u
-* W/L 5, so the diode clears its own VDSsat at ff, 85 C
-xld1 load load vss vss sg13_lv_nmos w=70u l=14u ng=7 as=20.3p ad=20.3p ps=144.06u pd=144.06u
-xld2 stage load vss vss sg13_lv_nmos w=70u l=14u ng=7 as=20.3p ad=20.3p ps=144.06u pd=144.06u
+* W/L 5, so the diode clears its own VDSsat at ff, 85 C. 2000 um2, because a load's threshold reaches
+* the input at half its size (gm of load over pair); larger gates slow the fast mode's settling.
+xld1 load load vss vss sg13_lv_nmos w=100u l=20u ng=10 as=29p ad=29p ps=205.8u pd=205.8u
+xld2 stage load vss vss sg13_lv_nmos w=100u l=20u ng=10 as=29p ad=29p ps=205.8u pd=205.8u
 
 * cascode bias
 * A PMOS diode on ground, 0.51 to 0.65 V over the corners. The tail sits too high for the

@@ -7,7 +7,7 @@ xpa na pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u
 xpb nb pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 xpref vref pgate vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=46.4p ad=46.4p ps=329.28u pd=329.28u
 
-* Qa, 12 x Nx 1
+* Qa, 24 x Nx 1
 xqa0 na na vss vss npn13G2 Nx=1
 xqa1 na na vss vss npn13G2 Nx=1
 xqa2 na na vss vss npn13G2 Nx=1
@@ -20,8 +20,20 @@ xqa8 na na vss vss npn13G2 Nx=1
 xqa9 na na vss vss npn13G2 Nx=1
 xqa10 na na vss vss npn13G2 Nx=1
 xqa11 na na vss vss npn13G2 Nx=1
+xqa12 na na vss vss npn13G2 Nx=1
+xqa13 na na vss vss npn13G2 Nx=1
+xqa14 na na vss vss npn13G2 Nx=1
+xqa15 na na vss vss npn13G2 Nx=1
+xqa16 na na vss vss npn13G2 Nx=1
+xqa17 na na vss vss npn13G2 Nx=1
+xqa18 na na vss vss npn13G2 Nx=1
+xqa19 na na vss vss npn13G2 Nx=1
+xqa20 na na vss vss npn13G2 Nx=1
+xqa21 na na vss vss npn13G2 Nx=1
+xqa22 na na vss vss npn13G2 Nx=1
+xqa23 na na vss vss npn13G2 Nx=1
 
-* Qb, 24 x Nx 10
+* Qb, 48 x Nx 10
 xqb0 nq nq vss vss npn13G2 Nx=10
 xqb1 nq nq vss vss npn13G2 Nx=10
 xqb2 nq nq vss vss npn13G2 Nx=10
@@ -46,8 +58,32 @@ xqb20 nq nq vss vss npn13G2 Nx=10
 xqb21 nq nq vss vss npn13G2 Nx=10
 xqb22 nq nq vss vss npn13G2 Nx=10
 xqb23 nq nq vss vss npn13G2 Nx=10
+xqb24 nq nq vss vss npn13G2 Nx=10
+xqb25 nq nq vss vss npn13G2 Nx=10
+xqb26 nq nq vss vss npn13G2 Nx=10
+xqb27 nq nq vss vss npn13G2 Nx=10
+xqb28 nq nq vss vss npn13G2 Nx=10
+xqb29 nq nq vss vss npn13G2 Nx=10
+xqb30 nq nq vss vss npn13G2 Nx=10
+xqb31 nq nq vss vss npn13G2 Nx=10
+xqb32 nq nq vss vss npn13G2 Nx=10
+xqb33 nq nq vss vss npn13G2 Nx=10
+xqb34 nq nq vss vss npn13G2 Nx=10
+xqb35 nq nq vss vss npn13G2 Nx=10
+xqb36 nq nq vss vss npn13G2 Nx=10
+xqb37 nq nq vss vss npn13G2 Nx=10
+xqb38 nq nq vss vss npn13G2 Nx=10
+xqb39 nq nq vss vss npn13G2 Nx=10
+xqb40 nq nq vss vss npn13G2 Nx=10
+xqb41 nq nq vss vss npn13G2 Nx=10
+xqb42 nq nq vss vss npn13G2 Nx=10
+xqb43 nq nq vss vss npn13G2 Nx=10
+xqb44 nq nq vss vss npn13G2 Nx=10
+xqb45 nq nq vss vss npn13G2 Nx=10
+xqb46 nq nq vss vss npn13G2 Nx=10
+xqb47 nq nq vss vss npn13G2 Nx=10
 
-* R_PTAT, 57 units, about 48 uA
+* R_PTAT, 55 units, about 48 uA
 xrp0 nb rp1 vss rsil w=2u l=7u
 xrp1 rp1 rp2 vss rsil w=2u l=7u
 xrp2 rp2 rp3 vss rsil w=2u l=7u
@@ -102,9 +138,7 @@ xrp50 rp50 rp51 vss rsil w=2u l=7u
 xrp51 rp51 rp52 vss rsil w=2u l=7u
 xrp52 rp52 rp53 vss rsil w=2u l=7u
 xrp53 rp53 rp54 vss rsil w=2u l=7u
-xrp54 rp54 rp55 vss rsil w=2u l=7u
-xrp55 rp55 rp56 vss rsil w=2u l=7u
-xrp56 rp56 nq vss rsil w=2u l=7u
+xrp54 rp54 nq vss rsil w=2u l=7u
 
 * R_REF, 6 units, vref about 8.5 mV
 xrr0 vref rr1 vss rsil w=2u l=7u
@@ -115,11 +149,11 @@ xrr4 rr4 rr5 vss rsil w=2u l=7u
 xrr5 rr5 vss vss rsil w=2u l=7u
 
 * error amplifier, Qb side on the diode half
-* 400 um2 each, because the offset adds straight to delta-VBE. W/L 4 keeps the pair's VGS low enough
-* at ff, 85 C for the tail units to stay saturated; its drain sits at pgate, which the wide copies
-* hold high enough at ss, -20 C for xm2.
-xm1 mirror nb tail vss sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xm2 ea na tail vss sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+* 440 um2 each, because the offset adds straight to delta-VBE. W/L 4.4 sets the pair's VGS between two
+* limits: low enough at ff, 85 C for the tail units to stay saturated under Qa's VBE, and high enough
+* at ss, -20 C for xm2, whose drain sits at pgate.
+xm1 mirror nb tail vss sg13_lv_nmos w=44u l=10u ng=4 as=12.76p ad=12.76p ps=90.32u pd=90.32u
+xm2 ea na tail vss sg13_lv_nmos w=44u l=10u ng=4 as=12.76p ad=12.76p ps=90.32u pd=90.32u
 * unit density, so the mirror node sits at pgate's level
 xml1 mirror mirror vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
 xml2 ea mirror vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u

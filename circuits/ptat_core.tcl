@@ -3,12 +3,13 @@
 # usage: tclsh circuits/ptat_core.tcl ?OUTPUT?   (default: ptat_core.spice beside this script)
 
 # R_PTAT count sets gm R_E: it is ln N x (R_REF / R_PTAT) x (1 + re / (R_E + R_DC))
-set ptat_units 57
+set ptat_units 55
 set ref_units 6
 
-# Qa and Qb as N = 20: twelve single-emitter units against 24 of Nx 10
-set qa_units 12
-set qb_units 24
+# Qa and Qb as N = 20: 24 single-emitter units against 48 of Nx 10. The kit gives every npn13G2 instance
+# its own 10% spread of area whatever its Nx, so delta-VBE matches only as well as the unit count allows.
+set qa_units 24
+set qb_units 48
 set unit "rsil w=2u l=7u"
 # W/L 80: wide enough that pgate sits high at ss, -20 C, where the error amplifier's output is pgate
 # itself; every pgate copy in the design was doubled with it (the note on the PTAT amplifier in saturation)
@@ -58,11 +59,11 @@ chain rr $ref_units vref vss
 foreach block {
 {
 * error amplifier, Qb side on the diode half
-* 400 um2 each, because the offset adds straight to delta-VBE. W/L 4 keeps the pair's VGS low enough
-* at ff, 85 C for the tail units to stay saturated; its drain sits at pgate, which the wide copies
-* hold high enough at ss, -20 C for xm2.
-xm1 mirror nb tail vss sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
-xm2 ea na tail vss sg13_lv_nmos w=40u l=10u ng=4 as=11.6p ad=11.6p ps=82.32u pd=82.32u
+* 440 um2 each, because the offset adds straight to delta-VBE. W/L 4.4 sets the pair's VGS between two
+* limits: low enough at ff, 85 C for the tail units to stay saturated under Qa's VBE, and high enough
+* at ss, -20 C for xm2, whose drain sits at pgate.
+xm1 mirror nb tail vss sg13_lv_nmos w=44u l=10u ng=4 as=12.76p ad=12.76p ps=90.32u pd=90.32u
+xm2 ea na tail vss sg13_lv_nmos w=44u l=10u ng=4 as=12.76p ad=12.76p ps=90.32u pd=90.32u
 * unit density, so the mirror node sits at pgate's level
 xml1 mirror mirror vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u
 xml2 ea mirror vdd vdd sg13_lv_pmos w=120u l=2u ng=12 as=34.8p ad=34.8p ps=246.96u pd=246.96u

@@ -536,8 +536,9 @@ Every figure in the tables of this section is from the $label, which ended [join
 The rows judge the design as built. 'Extracted core' means that lna_core was simulated from its
 layout's extraction (Magic, with its wiring resistance) with the base buffer, startup block and tank capacitor
 from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
-same extracted core. Where a row ran on mismatch samples, the range over all samples is given. A row with
-one value ran at one corner only, as its limits give.
+same extracted core. Where a row ran on mismatch samples, the range over all samples is given, and for a
+spread row the mean less and plus three standard deviations. A row with one value ran at one corner
+only, as its limits give.
 $rows_text$blocks_text
 ## Curves
 

@@ -368,3 +368,9 @@ that extraction.
      - *open*: not run down in this change; listed in ``signoff/pending`` (the note on the wake at
        ff_cold_high, doc/crossings.md).
      - ``make crossings`` on commit 4c85f88
+   * - 48
+     - gm R_E's spread: mean less three sigma 0.291 to 0.298 at tt, slow, fast over 60 samples.
+     - serious
+     - Buffer followers and loads enlarged, Qa and Qb doubled, R_PTAT 55 units (the note on gm R_E's
+       spread).
+     - ``gm_re_spread``; ``gm_re_spread_crossings``

@@ -15,8 +15,8 @@ temperature.
 ```
                    vdd                                        vdd
                     |                                          |
-                  L_T (off-core, Q 10)                   ptat_core: Qa 12 x Nx 1, Qb 24 x Nx 10,
-                    |    tank cap + 1.2 ohm              R_PTAT 57 rsil units, R_REF 6 units,
+                  L_T (off-core, Q 10)                   ptat_core: Qa 24 x Nx 1, Qb 48 x Nx 10,
+                    |    tank cap + 1.2 ohm              R_PTAT 55 rsil units, R_REF 6 units,
   rfout <-----------+----||--/\/\-- vss                  PMOS mirrors, error amplifier
   (mixer_load)      |                                          | vref
                   Q_in, 6 x Nx 10, base bypass 20 pF           v

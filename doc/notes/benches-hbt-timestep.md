@@ -6,3 +6,13 @@ tt. The kit's npn13G2 model carries self-heating, which is known to stall at zer
 rshunt=1e12 (1 Tohm from every node to ground) cured the start from zero current, and trtol=1 cured the stall
 during the wake; both are set once for every simulation in signoff/lna.toml. The shunts add at most about 1.3 pA per
 node (1.32 V across 1 Tohm), far below any figure, power-down current included.
+
+A stall of the same kind appeared with the new mismatch draws of a resized PTAT core and base buffer: the
+wake testbench stopped at fast in one mismatch sample (7) as en fell at 3 us, with the step at 1e-20 s in the
+startup block's supply-good npn, which sits in hard saturation while the supply is good. A 2 ns step cap,
+maxord=2, itl4=100, trtol=2 and that npn without self-heating all stopped at the same point. ngspice's own
+trtol=7 ran through it, but stopped in tt sample 7 at the fast mode's end, in the buffer's replica npn, as
+in the first case above. trtol=3, 4 and 5 ran both samples through, with settling times within 0.3 ns of
+each other. The wake testbench now sets trtol=4 for its transient alone, after its enabled operating point
+is found with trtol=1. Over the 29 samples that ran through with trtol=1 as well, the first wake's settling
+time moved by at most 1.3 ns (signoff sim of wake at tt, slow and fast, both ways, on the same circuit).

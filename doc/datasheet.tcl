@@ -227,6 +227,7 @@ set headline_rows {
     nf         "NF at 2.44 GHz"
     iip3       "IIP3, worse of -40 and -30 dBm per tone"
     gm_re      "gm R_E, every mismatch sample"
+    gm_re_spread "gm R_E, mean less and plus 3 sigma over the samples"
     wake       "wake, en to core current within 5%"
     power      "supply power, enabled"
     pd_current "power-down current, stretch"

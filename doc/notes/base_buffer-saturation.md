@@ -119,3 +119,5 @@ The fast mode now crosses at 3.0 to 3.7 MHz, against 0.69 MHz with the narrow pa
 With 30 samples instead of its row's 10, the ramp testbench gave no value for tt samples 11 and 12. Its operating point, which sets the final current, failed to converge there (gmin and source stepping both failed), and the transient operating point that ngspice falls back on is the unpowered state. A DC sweep of vdd from 0 to 1.2 V on the same two decks reaches the right point, and with that as the final current both samples settle before the ramp ends. The operating point of this deck is fragile without the change too. An operating point of the ramp deck at tt over seeds 1 to 30 fails at seed 2 with the narrow-pair buffer and at none with the buffer of ec4b1e3. A nodeset on pgate alone did not help at seed 11.
 
 The tail, xcasfeed, xfeedin and xfeedref are all copies of the PTAT core's pgate mirror (80u/2u, or half of it). If that mirror is widened, every copy must be widened by the same factor, or the buffer's currents fall with it.
+
+The followers have since become 2000u/2u and the loads 100u/20u, for offset (the note on gm R_E's spread).

@@ -43,6 +43,19 @@ and length alike), 0.080 mV from the pair, 0.064 mV from the load and 0.045 mV f
 - R_PTAT from 57 to 55 units, which raises I_PTAT and gm R_E by 3.6% and centres the spread between
   fast (lowest, where re's share is smallest) and slow (highest).
 
+Over the gm_re row's 30 samples of the CI run of commit c3c6057 (core extracted with its wiring
+resistance), gm R_E reads:
+
+| Corner | Mean | Standard deviation | Mean less 3 sigma | Mean plus 3 sigma | Samples |
+|---|---|---|---|---|---|
+| tt | 0.3339 | 0.0067 | 0.3139 | 0.3539 | 0.3157 to 0.3451 |
+| slow | 0.3425 | 0.0075 | 0.3200 | 0.3650 | 0.3218 to 0.3550 |
+| fast | 0.3286 | 0.0061 | 0.3103 | 0.3468 | 0.3123 to 0.3386 |
+
+The buffer's offset has a standard deviation of 0.146 to 0.164 mV there, and V_REF one of 0.94% to
+1.02%. The margin is least at slow, 0.005 under 0.37. R_PTAT at 56 units would scale gm R_E by 55/56 and
+leave fast about 0.005 over 0.30, an estimate by that scaling that was not run, so the count stays at 55.
+
 ## Attempts not kept
 
 Each was a copy of the design in a worktree of its own, judged by `signoff sim` of loops, wake or

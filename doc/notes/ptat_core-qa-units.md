@@ -11,3 +11,5 @@ Qa is now twelve Nx=1 units and Qb 24 of Nx=10 (N stays 20), in six rows of the 
 Twelve emitters match no Nx of the design, so the extraction keeps twelve devices, and the extra pair of
 units averages the draws a little further. The same run on the extracted core then read a vref sigma of
 0.15 mV and gm R_E from 0.315 to 0.352 at tt.
+
+Qa and Qb have since been doubled to 24 and 48 units and R_PTAT cut to 55 (the note on gm R_E's spread).

@@ -55,3 +55,5 @@ at every corner within 0.0001. Nominal runs (`--samples 0`) on the copy gave:
 R_PTAT stays at 57 units. The lowest and highest mismatch samples over all three corners (0.307 and
 0.384) sit 7 mV inside and 14 mV outside the window, so fewer units would push the slow samples
 further out, and the slow spread is the base buffer's to narrow.
+
+Qa and Qb have since been doubled to 24 and 48 units and R_PTAT cut to 55 (the note on gm R_E's spread).

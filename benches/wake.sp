@@ -43,6 +43,7 @@ set supply = "$&supply_v"
 * A looser truncation-error factor for this transient alone: with the project's trtol=1 the step
 * collapsed as en fell in one mismatch draw at fast, and with ngspice's default of 7 at the handover in
 * another at tt (the note on HBT timesteps). The enabled operating point above keeps trtol=1.
+* benches/wake_run.tcl runs the deck again with 3, then 5, where the step still stalls.
 option trtol=4
 tran 1n 16u 0 10n
 let i_in = @l.xlna.xlt.lcoil[i] + @r.xlna.xlt.rpar[i]

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches netlist.tcl]
 source [file join [file dirname $here] benches command.tcl]
 source [file join [file dirname $here] benches seeded.tcl]
+source [file join [file dirname $here] benches wake_run.tcl]
 source [file join $here cases netlist_cases.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] command-test-[pid]]
@@ -76,6 +77,25 @@ set got [figures $log]
 check "seeded: meas, find and print lines read, the rest not" \
     {$got eq {{s11_max_db = -2.082e+01} {gain_centre_db = 1.834e+01} {nf_db = 2.6569}}} "got '$got'"
 check "seeded: a figure that reads as no number fails" {[catch {figures "mu_min = nan"} message] && [string match *mu_min* $message]} "no error"
+
+# the wake testbench runs again with the next factor after a stall, and only after a stall
+proc fake_wake {outcomes trtol} {
+    set outcome [dict get $outcomes $trtol]
+    if {$outcome ne "through"} {
+        error $outcome
+    }
+    return "Doing analysis at TEMP = 27\nsettle_us = 0.7$trtol"
+}
+set stall "ngspice: 'Timestep too small' in wake_trtol4.log"
+set got [wake_run::first_through {4 3 5} [list fake_wake [dict create 4 $stall 3 through 5 through]]]
+check "wake: a stall at 4 runs again at 3, and the figures name it" \
+    {$got eq {{settle_us = 0.73} {wake_trtol = 3}}} "got '$got'"
+set got [wake_run::first_through {4 3 5} [list fake_wake [dict create 4 through 3 $stall 5 $stall]]]
+check "wake: a run through at 4 is the one kept" {$got eq {{settle_us = 0.74} {wake_trtol = 4}}} "got '$got'"
+check "wake: another ngspice error fails at once" \
+    {[catch {wake_run::first_through {4 3 5} [list fake_wake [dict create 4 "ngspice: 'Error: measure settled'" 3 through 5 through]]} message] && [string match *measure* $message]} "no error"
+check "wake: a stall with every factor fails" \
+    {[catch {wake_run::first_through {4 3 5} [list fake_wake [dict create 4 $stall 3 $stall 5 $stall]]} message] && [string match "*stalled with trtol 4, 3, 5*" $message]} "no error"
 
 # a continuation joins the statement before it, over a comment between them; the comment stays
 set joined [netlist::logical_lines "xq1 c b\n* a comment\n+ e vss npn13G2\n\nr1 a b 1k"]

@@ -365,9 +365,9 @@ that extraction.
        (fast mode, 4.7 MHz) and 44.9 deg at tt_rsil_high_hbt_slow, two crossings outside the sign-off
        corners, where it keeps 47.3 to 50.4 deg.
      - serious
-     - *open*: not run down in this change; listed in ``signoff/pending`` (the note on the wake at
-       ff_cold_high, doc/crossings.md).
-     - ``make crossings`` on commit 4c85f88
+     - The followers and loads enlarged for gm R_E's spread (row 48) give 48.0 and 51.0 deg there, and
+       46.6 deg at least over the crossings (doc/crossings.md).
+     - ``loops`` in ``make crossings``, run on commit 38d68f9
    * - 48
      - gm R_E's spread: mean less three sigma 0.291 to 0.298 at tt, slow, fast over 60 samples.
      - serious

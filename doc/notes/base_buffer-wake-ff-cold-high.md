@@ -13,5 +13,6 @@ case is listed in signoff/pending and in doc/crossings.md.
 loop), the PTAT core's wider pgate copies and the core extracted with its wiring resistance, found the
 wake at ff_cold_high at 0.33 to 0.65 us over its 10 samples and 0.48 us after the gap, inside the row.
 Which change cured it was not isolated. The buffer's margin there, now read at the input pair's gate,
-is 35.3 deg in the fast mode and 40.2 deg in the slow mode, under the row's 45 deg; that stands in
-signoff/pending as crossing_buffer_loop (doc/crossings.md).
+is 35.3 deg in the fast mode and 40.2 deg in the slow mode, under the row's 45 deg. With the followers and
+loads enlarged for gm R_E's spread (the note on gm R_E's spread) it is 48.0 deg, and the wake there 0.27
+to 0.56 us over the 10 samples (make crossings on commit 38d68f9, doc/crossings.md).

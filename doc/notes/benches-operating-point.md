@@ -109,3 +109,13 @@ the lna_core configuration ended SIGNOFF FAIL, though a signoff run of the same 
 passed (the difference was not found). It is seeded in the same way now, and its deck at fast from that
 run, seeded by hand, read 70.1 deg in 36 s.
 
+
+## The 20 us transient stalls at ss_hot_high
+
+`make crossings` on commit 9dfa249 ran gm_re at the crossing of ss with 1.32 V and 85 C for the first
+time. Samples 8, 14, 16 and 17 of 30 stopped on 'timestep too small' inside `optran 0 0 0 10n 20u 0`,
+after six to seven minutes (the samples that converged took about 2.5 minutes, both at the lowest
+priority beside a CI run), so the testbench gave no figure. The cause was not found; the wake testbench's
+stall at slow (the note on HBT timesteps) is the nearest case. Copies of sample 8's deck with
+trtol 2 or 3, or with gmin 1e-11, were started and stopped unfinished to give a CI run the processor.
+The case stands in signoff/pending as crossing_gm_re_op.

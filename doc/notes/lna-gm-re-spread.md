@@ -81,3 +81,7 @@ loop's crossover, so the pair stays at 400u/2.5u and is now the buffer's largest
 `gm_re_spread` in signoff/lna.toml holds the mean less and plus three standard deviations of the gm_re
 row's 30 samples to 0.30 and 0.37 at tt, slow and fast, and `gm_re_spread_crossings` does so at every
 crossing of `make crossings`, including supply against temperature at each process.
+
+At the twelve crossings of `make crossings` (run on commits 38d68f9 and 9dfa249, whose circuits are
+those of c3c6057) the mean less and plus three sigma lie between 0.311 and 0.362; at ss_hot_high only 26
+of the 30 samples gave a figure (doc/crossings.md).

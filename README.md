@@ -79,19 +79,23 @@ to be run by hand beforehand.
 | `make plots` | the datasheet's curves from `build/sweeps` | gnuplot (installed if missing) |
 | `make datasheet` | the datasheet and the headline table below, from a whole run (`FROM=` a clone that `.ci/run` ran in) | tcllib (installed if missing) |
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. `.ci/run` took 78 minutes
-on 8 cores for commit 4c85f88, with `make crossings` running beside it at the lowest priority:
-`signoff run signoff/lna.toml` took 30 minutes for its rows and 47 for its planted faults. That is far
-over the 30 minutes that CI should take, and it is not met. Most of the faults' time is ref_unit_short,
-which runs the gm_re row's 90 samples again, one or two at a time as seen while it ran, and gm_re, wake, ramp and saturation
-each find their operating point by a 20 us transient from the supplies on in every run, because ngspice's
+`make check` is the test command, and `.ci/run` calls it on a clean clone. On the project's CI,
+`.ci/run` took 97 minutes for commit 9e8defa, 59 of them for the planted faults of signoff/lna.toml. On
+8 cores here, commit 9dfa249 ran with the gm_re runs of `make crossings` beside it at the lowest
+priority for its first 53 minutes, four copies of one of those runs for nine minutes more, and the
+lna_core, startup and tank configurations run in a second clone during its faults: `signoff run
+signoff/lna.toml` took 75 minutes for its rows alone. That is far over the 30 minutes that CI should
+take, and it is not met. Most of the faults' time is ref_unit_short, which runs the gm_re row's 90
+samples again one at a time, about a minute each here, past signoff's 60 minutes for a fault, so
+signoff/lna.toml doubles signoff's time-outs (`patience = 2`). gm_re, wake, ramp and saturation each
+find their operating point by a 20 us transient from the supplies on in every run, because ngspice's
 search fails in some samples of the extraction with wiring resistance; the cheaper ways tried are in the
 note on the enabled operating point. `make` took 7.6 minutes on a fresh clone of 4c85f88, and one
 testbench at one corner, such as `signoff sim signoff/lna.toml ac --corner tt`, from seconds to a few
-minutes. `make sweeps` took 41 minutes at commit 1ea275e. The testbenches of the CI run of 35b0cd8, whose
-signoff/lna.toml and circuits are those of 4c85f88, with nothing beside it but three single-thread ngspice
-runs of under two minutes each, every corner and sample added up
-(from the run folders' file times):
+minutes. `make sweeps` took 41 minutes at commit 1ea275e. The testbenches of the CI run of 35b0cd8,
+whose signoff/lna.toml and circuits are those of 4c85f88, with nothing beside it but three single-thread
+ngspice runs of under two minutes each, every corner and sample added up (from the run folders' file
+times):
 
 | Testbench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|

@@ -109,7 +109,6 @@ the lna_core configuration ended SIGNOFF FAIL, though a signoff run of the same 
 passed (the difference was not found). It is seeded in the same way now, and its deck at fast from that
 run, seeded by hand, read 70.1 deg in 36 s.
 
-
 ## The 20 us transient stalls at ss_hot_high
 
 `make crossings` on commit 9dfa249 ran gm_re at the crossing of ss with 1.32 V and 85 C for the first

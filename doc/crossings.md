@@ -7,9 +7,10 @@ samples, loops, wake with 10 samples for its own row, ac and two_tone), and gm_r
 crossings of supply against temperature. The figures below come from the two `signoff sim` commands of
 `make crossings`, the first on commit 38d68f9 and the second on 9dfa249, which adds only signoff's
 patience, with the core extracted from its layout with its wiring resistance, as in signoff/lna.toml,
-the other blocks from their schematics, and the wire inductances of circuits/lna.spice. Both ran at
-the lowest priority beside a CI run. Every operating point converged, and one wake run,
-sample 1 at ss_cold_high, stalled at trtol 4 and ran with trtol 3 (the note on HBT timesteps).
+the other blocks from their schematics, and the wire inductances of circuits/lna.spice. Both ran at the
+lowest priority beside a CI run. In the first, every operating point converged, and one wake run, sample
+1 at ss_cold_high, stalled at trtol 4 and ran with trtol 3 (the note on HBT timesteps); in the second,
+four gm_re samples at ss_hot_high gave no figure (below).
 
 | Crossing | Process | vdd | Temperature | rsil | cap_cmim | HBT |
 |---|---|---|---|---|---|---|

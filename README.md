@@ -143,18 +143,19 @@ HBT section as the datasheet lists them.
 
 <!-- headline table: typed out by make datasheet -->
 
-From the signoff run on commit 4c85f88, finished 2026-12-25 16:24 UTC, which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+From the CI run of 9dfa249 on a clean clone (signoff/lna.toml finished 2026-12-26 17:56 UTC; signoff/lna_core.toml, startup.toml and tank.toml run on a second clean clone of the same commit), which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -27.73 | -20.83 | -21.09 | met |
-| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 18.67 | 17.14 | 15.74 | met |
-| NF at 2.44 GHz | at most 5 dB | 3.385 | 2.657 | 4.337 | met |
-| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | -0.078 | -1.27 | -0.029 | met |
-| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3102 to 0.3415 | 0.3167 to 0.3535 | 0.3054 to 0.3335 | met |
-| wake, en to core current within 5% | at most 1.0 us | 0.498 | 0.6566 | 0.5246 | met |
-| supply power, enabled | at most 1.6 mW | 1.357 |  |  | met |
-| power-down current, stretch | at most 100 nA |  |  | 509.8 | missed (stretch) |
+| S11, worst 2.35 to 2.50 GHz | at most -10 dB | -24.98 | -19.52 | -22.79 | met |
+| gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 18.94 | 17.4 | 16.03 | met |
+| NF at 2.44 GHz | at most 5 dB | 3.321 | 2.609 | 4.255 | met |
+| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.188 | -1.179 | 0.678 | met |
+| gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3157 to 0.3451 | 0.3218 to 0.355 | 0.3123 to 0.3386 | met |
+| gm R_E, mean less and plus 3 sigma over the samples | 0.30 to 0.37 | 0.3139 to 0.3539 | 0.32 to 0.365 | 0.3103 to 0.3468 | met |
+| wake, en to core current within 5% | at most 1.0 us | 0.5212 | 0.7089 | 0.5382 | met |
+| supply power, enabled | at most 1.6 mW | 1.391 |  |  | met |
+| power-down current, stretch | at most 100 nA |  |  | 511.7 | missed (stretch) |
 
 <!-- end of headline table -->
 

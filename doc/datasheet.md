@@ -14,8 +14,8 @@ temperature. The input device is biased for about 0.5 mA.
 ```
                    vdd                                        vdd
                     |                                          |
-                  L_T (off-core, Q 10)                   ptat_core: Qa 12 x Nx 1, Qb 24 x Nx 10,
-                    |    tank cap + 1.2 ohm              R_PTAT 57 rsil units, R_REF 6 units,
+                  L_T (off-core, Q 10)                   ptat_core: Qa 24 x Nx 1, Qb 48 x Nx 10,
+                    |    tank cap + 1.2 ohm              R_PTAT 55 rsil units, R_REF 6 units,
   rfout <-----------+----||--/\/\-- vss                  PMOS mirrors, error amplifier
   (mixer_load)      |                                          | vref
                   Q_in, 6 x Nx 10, base bypass 20 pF           v
@@ -85,38 +85,39 @@ PTAT core's delta-VBE rests on the model's extrapolation there (the note on Qb's
 
 | Corner | Input devices | Qa | Qb |
 |---|---|---|---|
-| tt | 8.51 to 9.40 uA | 3.66 to 3.87 uA | 0.19 to 0.20 uA |
-| slow | 8.96 to 10.03 uA | 3.86 to 4.09 uA | 0.20 to 0.21 uA |
-| fast | 8.07 to 8.84 uA | 3.46 to 3.66 uA | 0.17 to 0.19 uA |
+| tt | 8.67 to 9.50 uA | 1.90 to 1.98 uA | 0.10 to 0.10 uA |
+| slow | 9.11 to 10.08 uA | 2.01 to 2.09 uA | 0.10 to 0.11 uA |
+| fast | 8.26 to 8.98 uA | 1.80 to 1.87 uA | 0.09 to 0.09 uA |
 
 ## Results
 
-Every figure in the tables of this section is from the signoff run on commit 4c85f88, finished 2026-12-25 16:24 UTC, which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+Every figure in the tables of this section is from the CI run of 9dfa249 on a clean clone (signoff/lna.toml finished 2026-12-26 17:56 UTC; signoff/lna_core.toml, startup.toml and tank.toml run on a second clean clone of the same commit), which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 The rows judge the design as built. 'Extracted core' means that lna_core was simulated from its
 layout's extraction (Magic, with its wiring resistance) with the base buffer, startup block and tank capacitor
 from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
-same extracted core. Where a row ran on mismatch samples, the range over all samples is given. A row with
-one value ran at one corner only, as its limits give.
+same extracted core. Where a row ran on mismatch samples, the range over all samples is given, and for a
+spread row the mean less and plus three standard deviations. A row with one value ran at one corner
+only, as its limits give.
 
 ### The whole LNA (`signoff/lna.toml`)
 
 | Row | What | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|---|
-| s11 | S11, worst from 2.35 to 2.50 GHz | at most -10 dB | -27.73 | -20.83 | -21.09 | met | extracted core, other blocks schematic |
-| gain | voltage gain from the input pin into the mixer load, least from 2.40 to 2.48 GHz | at least 10 dB | 18.67 | 17.14 | 15.74 | met | extracted core, other blocks schematic |
-| nf | noise figure at 2.44 GHz, from .noise | at most 5 dB | 3.385 | 2.657 | 4.337 | met | extracted core, other blocks schematic |
-| iip3 | IIP3 from 2.40 and 2.44 GHz, worse IM3 product, each referred through the gain at its own frequency | at least -3 dBm | -0.078 | -1.27 | -0.029 | met | extracted core, other blocks schematic |
-| gm_re | gm R_E of the input device from transistors at DC, every mismatch sample (30 mismatch samples) | 0.30 to 0.37 | 0.3102 to 0.3415 | 0.3167 to 0.3535 | 0.3054 to 0.3335 | met | extracted core, other blocks schematic |
-| wake | core current within 5% of final after a real-edged enable | at most 1.0 us | 0.498 | 0.6566 | 0.5246 | met | extracted core, other blocks schematic |
-| power | supply power, enabled, from a transient | at most 1.6 mW | 1.357 |  |  | met | extracted core, other blocks schematic |
-| function | whole circuit from power-down, large-signal gain of a 2.44 GHz tone into the mixer load | at least 10 dB | 19.11 | 17.82 | 16.97 | met | extracted core, other blocks schematic |
-| re_sweep_peak | gm R_E at the IIP3 peak of a schematic sweep of R_E | 0.27 to 0.40 | 0.3642 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
-| exponential_law | IIP3 with gm R_E raised to 1, within 2 dB of -6.7 dBm | -8.7 to -4.7 dBm | -5.34 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
-| ptat_loop | phase margin of the PTAT core's error-amplifier loop | at least 45 deg | 72.59 | 75.63 | 69.04 | met | extracted core, other blocks schematic |
-| buffer_loop | phase margin of the base-buffer loop | at least 45 deg | 48.51 | 50.38 | 47.32 | met | extracted core, other blocks schematic |
+| s11 | S11, worst from 2.35 to 2.50 GHz | at most -10 dB | -24.98 | -19.52 | -22.79 | met | extracted core, other blocks schematic |
+| gain | voltage gain from the input pin into the mixer load, least from 2.40 to 2.48 GHz | at least 10 dB | 18.94 | 17.4 | 16.03 | met | extracted core, other blocks schematic |
+| nf | noise figure at 2.44 GHz, from .noise | at most 5 dB | 3.321 | 2.609 | 4.255 | met | extracted core, other blocks schematic |
+| iip3 | IIP3 from 2.40 and 2.44 GHz, worse IM3 product, each referred through the gain at its own frequency | at least -3 dBm | 0.188 | -1.179 | 0.678 | met | extracted core, other blocks schematic |
+| gm_re | gm R_E of the input device from transistors at DC, every mismatch sample (30 mismatch samples) | 0.30 to 0.37 | 0.3157 to 0.3451 | 0.3218 to 0.355 | 0.3123 to 0.3386 | met | extracted core, other blocks schematic |
+| wake | core current within 5% of final after a real-edged enable | at most 1.0 us | 0.5212 | 0.7089 | 0.5382 | met | extracted core, other blocks schematic |
+| power | supply power, enabled, from a transient | at most 1.6 mW | 1.391 |  |  | met | extracted core, other blocks schematic |
+| function | whole circuit from power-down, large-signal gain of a 2.44 GHz tone into the mixer load | at least 10 dB | 19.38 | 18.08 | 17.26 | met | extracted core, other blocks schematic |
+| re_sweep_peak | gm R_E at the IIP3 peak of a schematic sweep of R_E | 0.27 to 0.40 | 0.3556 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
+| exponential_law | IIP3 with gm R_E raised to 1, within 2 dB of -6.7 dBm | -8.7 to -4.7 dBm | -5.179 |  |  | met | core schematic (the sweep alters R_E unit by unit), other blocks schematic |
+| ptat_loop | phase margin of the PTAT core's error-amplifier loop | at least 45 deg | 71.38 | 74.57 | 68.97 | met | extracted core, other blocks schematic |
+| buffer_loop | phase margin of the base-buffer loop | at least 45 deg | 50 | 48.32 | 50.92 | met | extracted core, other blocks schematic |
 | rf_stability | Edwards-Sinsky mu of the amplifier, least from 0.1 to 20 GHz | at least 1 | 1.012 | 1.012 | 1.012 | met | extracted core, other blocks schematic |
 | startup | PTAT start-up: core current within 5% of final after a 10 us supply ramp ends, every mismatch sample (10 mismatch samples) | at most 1.0 us | 0 to 0 | 0 to 0 | 0 to 0 | met | extracted core, other blocks schematic |
-| model | IIP3 of the Verilog-A model against the transistors, same corner, magnitude of the difference | at most 3 dB | 1.833 | 0.972 | 1.499 | met | model against transistors (extracted core) |
+| model | IIP3 of the Verilog-A model against the transistors, same corner, magnitude of the difference | at most 3 dB | 1.893 | 0.907 | 1.714 | met | model against transistors (extracted core) |
 | logic_bench | failed checks of the wake sequencer's self-checking bench | at most 0 | 0 |  |  | met | RTL in Icarus |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | met | RTL in Icarus |
 | setup_slow | worst setup slack, slow corner | at least 0 ns | 22.4 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
@@ -124,19 +125,20 @@ one value ran at one corner only, as its limits give.
 | setup_fast | worst setup slack, fast corner | at least 0 ns | 22.88 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
 | hold_fast | worst hold slack, fast corner | at least 0 ns | 0.1459 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
 | routing | detailed-route violations | at most 0 | 0 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
-| iip3_stretch | IIP3, stretch | at least 1 dBm | -0.078 | -1.27 | -0.029 | missed (stretch) | extracted core, other blocks schematic |
-| pd_current | supply current in power-down, from a transient, stretch | at most 100 nA |  |  | 509.8 | missed (stretch) | extracted core, other blocks schematic |
-| wake_mismatch | core current within 5% of final after a real-edged enable, every mismatch sample, so the fast-mode trim is seen (10 mismatch samples) | at most 1.0 us | 0.4021 to 0.5878 | 0.6398 to 0.6643 | 0.2709 to 0.6033 | met | extracted core, other blocks schematic |
-| wake_gap | core current within 5% of final after en returns from a 125 ns low, the shortest that lna_wake gives | at most 1.0 us | 0.5079 | 0.6399 | 0.5303 | met | extracted core, other blocks schematic |
+| iip3_stretch | IIP3, stretch | at least 1 dBm | 0.188 | -1.179 | 0.678 | missed (stretch) | extracted core, other blocks schematic |
+| pd_current | supply current in power-down, from a transient, stretch | at most 100 nA |  |  | 511.7 | missed (stretch) | extracted core, other blocks schematic |
+| wake_mismatch | core current within 5% of final after a real-edged enable, every mismatch sample, so the fast-mode trim is seen (10 mismatch samples) | at most 1.0 us | 0.302 to 0.5395 | 0.6976 to 0.7169 | 0.2656 to 0.5574 | met | extracted core, other blocks schematic |
+| wake_gap | core current within 5% of final after en returns from a 125 ns low, the shortest that lna_wake gives | at most 1.0 us | 0.5081 | 0.6732 | 0.5376 | met | extracted core, other blocks schematic |
 | function_ready | wake to ready in the function bench, lna_wake in d_cosim: 40 clocks at 32 MHz after en, and en within five clocks of wake | 1.25 to 1.41 us | 1.392 | 1.392 | 1.392 | met | extracted core, other blocks schematic |
-| saturation | least VDS - VDSsat over the biased MOS devices named in the saturation testbench, enabled, so that none sits in triode | at least 50 mV | 122.2 | 50.64 | 60.63 | met | extracted core, other blocks schematic |
+| gm_re_spread | gm R_E, mean less and plus three standard deviations over the gm_re row's mismatch samples (30 mismatch samples) | 0.30 to 0.37 | 0.3139 to 0.3539 | 0.32 to 0.365 | 0.3103 to 0.3468 | met | extracted core, other blocks schematic |
+| saturation | least VDS - VDSsat over the biased MOS devices named in the saturation testbench, enabled, so that none sits in triode | at least 50 mV | 123.1 | 57.02 | 58.81 | met | extracted core, other blocks schematic |
 | rf_stability_wide | Edwards-Sinsky mu, least from 10 MHz to 100 GHz, with the base, ground and supply wire inductances of the top level | at least 1 | 1.012 | 1.012 | 1.012 | met | extracted core, other blocks schematic |
 
 ### The drawn core alone (`signoff/lna_core.toml`)
 
 | Row | What | Limit | tt | slow | fast | Status | Source |
 |---|---|---|---|---|---|---|---|
-| core_ptat_loop | phase margin of the PTAT core's loop, measured on the extracted core with the mirror gates of the base buffer and startup block as its load | at least 45 deg | 72.68 | 75.69 | 70.14 | met | extracted core alone |
+| core_ptat_loop | phase margin of the PTAT core's loop, measured on the extracted core with the mirror gates of the base buffer and startup block as its load | at least 45 deg | 71.94 | 75.03 | 69.24 | met | extracted core alone |
 
 The blocks base_buffer, startup and tank are not drawn yet. Each has a configuration of its own whose rows judge its extracted layout and stand open in signoff/pending until it is drawn. In the same run: SIGNOFF OPEN on signoff/base_buffer.toml, SIGNOFF OPEN on signoff/startup.toml, SIGNOFF OPEN on signoff/tank.toml.
 

@@ -129,6 +129,102 @@ proc command::run_seeded {deck} {
     return [run $deck]
 }
 
+# command::run with the deck's DC operating point found from the wake, as the chip reaches it. A first run
+# of the deck's circuit holds the enable source at 0 V, where ngspice's own search converges, and raises it
+# with a 2 ns edge to the value the deck gives; 1 us of that transient takes the core through its wake
+# (0.5 to 0.7 us), and the node voltages at its end go to the deck as .nodeset lines, without the deck's
+# optran line, so that ngspice's search starts at the answer and settles the HBTs' self-heating itself.
+# That spares the power-on transient, whose first nanoseconds cost most of its time. An error is raised
+# on any ngspice error, and where the search needed its own transient fallback, so that the caller can
+# run the deck as written. The wake run's deck, log and last point are NAME.wake.sp, .log and .raw; the
+# deck that ran, NAME.woken.sp.
+proc command::run_woken {deck source} {
+    set folder [file dirname $deck]
+    set stem [file rootname [file tail $deck]]
+    set handle [open $deck r]
+    set body [read $handle]
+    close $handle
+    if {![regexp -line -indices {^\.control\s*$} $body control]} {
+        error "no .control line in $deck"
+    }
+    set circuit [string range $body 0 [expr {[lindex $control 0] - 1}]]
+    set wake [file join $folder $stem.wake.sp]
+    set handle [open $wake w]
+    puts -nonewline $handle "[edge_from_zero $circuit $source].control\ntran 10n 1u 0.99u 10n\nset filetype=ascii\nwrite $stem.wake.raw\n.endc\n.end\n"
+    close $handle
+    run $wake
+
+    set lines {}
+    dict for {node value} [last_voltages [file join $folder $stem.wake.raw]] {
+        if {[string first # $node] < 0} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    set nodesets [file join $folder $stem.nodeset.spice]
+    set handle [open $nodesets w]
+    puts $handle [join $lines "\n"]
+    close $handle
+
+    set control [regsub -all -line {^optran\s.*\n} [string range $body [lindex $control 0] end] ""]
+    set woken [file join $folder $stem.woken.sp]
+    set handle [open $woken w]
+    puts -nonewline $handle "$circuit.include \"$nodesets\"\n$control"
+    close $handle
+    set text [run $woken]
+    if {[regexp {Transient op started} $text]} {
+        error "ngspice's search fell back on its own transient in [file rootname $woken].log"
+    }
+    return $text
+}
+
+# CIRCUIT with the source named SOURCE, a DC value alone, held at 0 V and raised to that value by a 2 ns
+# edge at 10 ns
+proc command::edge_from_zero {circuit source} {
+    set pattern "(?ni)^($source\\s+\\S+\\s+\\S+)\\s+(?:dc\\s+)?(\\S+)\\s*$"
+    if {[regsub -all $pattern $circuit {\1 dc 0 pwl(0 0 10n 0 12n \2)} out] != 1} {
+        error "no single source '$source' with a DC value alone"
+    }
+    return $out
+}
+
+# {node voltage ...} at the last point of an ngspice ASCII raw file
+proc command::last_voltages {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count]
+        || ![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> names values]} {
+        error "$path is no ASCII raw file"
+    }
+    set kinds {}
+    foreach line [split [string trim $names] "\n"] {
+        lassign [regexp -all -inline {\S+} $line] index name kind
+        lappend kinds $name $kind
+    }
+    set numbers [regexp -all -inline {\S+} $values]
+    set width [expr {$count + 1}]
+    if {[llength $kinds] != 2 * $count || [llength $numbers] == 0 || [llength $numbers] % $width != 0} {
+        error "$path holds [llength $numbers] values for [expr {[llength $kinds] / 2}] of $count variables"
+    }
+    set last [lrange $numbers end-[expr {$count - 1}] end]
+    set out {}
+    foreach {name kind} $kinds value $last {
+        if {![string is double -strict $value]} {
+            error "$path: $name reads '$value'"
+        }
+        if {$kind eq "voltage" && [regexp {^v\((.*)\)$} $name -> node]} {
+            dict set out $node $value
+        }
+    }
+    if {[dict size $out] == 0} {
+        error "$path holds no node voltage"
+    }
+    return $out
+}
+
 # an error for a log with any ngspice error, a failed measure, or no analysis at all
 proc command::check_log {text log} {
     variable error_pattern

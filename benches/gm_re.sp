@@ -10,11 +10,16 @@ xload rfout vdd 0 mixer_load
 vsrc emf 0 dc 0
 rs emf rfin 50
 
+* KLU takes about a quarter less time than Sparse on the extraction
+.options klu
+
 .control
-* The operating point is found as the circuit finds it, by a transient of 20 us with the supplies on
-* from zero and no search: ngspice's search fails in some mismatch samples of the extraction with wiring
-* resistance, and its own transient fallback, which starts from the failed search's state, can run for
-* minutes or end anywhere (the note on the enabled operating point).
+* gm_re.tcl runs this deck from its wake: en held low, raised with a real edge, and ngspice's search
+* seeded with the node voltages 1 us later (command::run_woken). Where that fails, the deck runs as
+* written, with the operating point found as the circuit finds it at power-on, by a transient of 20 us
+* with the supplies on from zero and no search: ngspice's search alone fails in some mismatch samples of
+* the extraction with wiring resistance, and its own transient fallback, which starts from the failed
+* search's state, can run for minutes or end anywhere (the note on the enabled operating point).
 optran 0 0 0 10n 20u 0
 op
 let kelvin = @rs[temp] + 273.15

@@ -89,9 +89,19 @@ if {[catch {
             {^let qa_nx } "let qa_nx = [dict get $emitters qa]" \
             {^let qb_nx } "let qb_nx = [dict get $emitters qb]" \
             {^let input_nx } "let input_nx = [dict get $emitters input]"]
-    set text [command::run $deck]
+    # the deck as written, with its 20 us transient from the supplies on, where the wake's seed fails
+    set woken 1
+    if {[catch {command::run_woken $deck ven} reason]} {
+        set woken 0
+        set handle [open [file join [command::setting DIR] gm_re.woken.failed] w]
+        puts $handle $reason
+        close $handle
+        set text [command::run $deck]
+    } else {
+        set text $reason
+    }
 } message]} {
     puts stderr "gm_re: $message"
     exit 1
 }
-puts [join [command::figures $text] "\n"]
+puts [join [list {*}[command::figures $text] "op_from_wake = $woken"] "\n"]

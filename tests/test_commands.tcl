@@ -97,6 +97,40 @@ check "wake: another ngspice error fails at once" \
 check "wake: a stall with every factor fails" \
     {[catch {wake_run::first_through {4 3 5} [list fake_wake [dict create 4 $stall 3 $stall 5 $stall]]} message] && [string match "*stalled with trtol 4, 3, 5*" $message]} "no error"
 
+# the wake's last point: node voltages only, from the last point, inner device nodes kept for the caller
+set path [file join $scratch wake.raw]
+netlist_cases::raw $path
+set got [command::last_voltages $path]
+check "raw: the last point's node voltages, no current" \
+    {[dict keys $got] eq {en xlna.e n.xenbuf.xp0.nsg13_lv_pmos#gp} && [dict get $got xlna.e] == 8.3e-3 && [dict get $got en] == 1.199999870746808} "got '$got'"
+set handle [open $path r]
+set text [read $handle]
+close $handle
+foreach {label broken} [list \
+    "a raw file cut in its last point"  [string range $text 0 end-24] \
+    "a raw file with no Values"        [regsub {Values:.*$} $text ""] \
+    "a raw file with a value that is no number" [regsub {8.300000000000000e-03} $text "nan(ind)"] \
+    "4 kB of bytes that are no raw file" [string repeat "\x01\xfe" 2048] \
+] {
+    netlist_cases::write $path $broken
+    check "$label fails" {[catch {command::last_voltages $path}]} "no error"
+}
+check "a missing raw file fails" {[catch {command::last_voltages [file join $scratch none.raw]} message] && [string match *cannot* $message]} "no error"
+
+# the enable source held at 0 V and raised by an edge to its DC value, in either form of that value
+set got [command::edge_from_zero "vsup vdd 0 {vdd}\nven en_drive 0 {vdd}\nxlna a b lna" ven]
+check "edge: ven rises from 0 V to {vdd}, vsup untouched" \
+    {$got eq "vsup vdd 0 {vdd}\nven en_drive 0 dc 0 pwl(0 0 10n 0 12n {vdd})\nxlna a b lna"} "got '$got'"
+set got [command::edge_from_zero "VEN en 0 DC 1.08" ven]
+check "edge: a 'dc' value in capitals" {$got eq "VEN en 0 dc 0 pwl(0 0 10n 0 12n 1.08)"} "got '$got'"
+foreach {label circuit} {
+    "no such source"              "vsup vdd 0 {vdd}"
+    "a source with a waveform"    "ven en 0 dc 0 pwl(0 0 1n 1.2)"
+    "two sources of that name"    "ven en 0 1.2\nven en2 0 1.2"
+} {
+    check "edge: $label fails" {[catch {command::edge_from_zero $circuit ven}]} "no error"
+}
+
 # a continuation joins the statement before it, over a comment between them; the comment stays
 set joined [netlist::logical_lines "xq1 c b\n* a comment\n+ e vss npn13G2\n\nr1 a b 1k"]
 check "continuation over a comment joins its statement" \

@@ -49,3 +49,34 @@ proc netlist_cases::write {path text} {
     puts $handle $text
     close $handle
 }
+
+# an ngspice ASCII raw file of a transient written from 0.99 us: two points, three node voltages
+# (one an inner device node), one branch current
+proc netlist_cases::raw {path} {
+    set handle [open $path w]
+    puts -nonewline $handle "Title: suture-lna gm_re
+Date: Sat Dec 26 20:09:27  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(en)\tvoltage
+\t2\tv(xlna.e)\tvoltage
+\t3\tv(n.xenbuf.xp0.nsg13_lv_pmos#gp)\tvoltage
+\t4\ti(vsup)\tcurrent
+Values:
+ 0\t9.900000000000000e-07
+\t1.199999870746732e+00
+\t8.100000000000000e-03
+\t1.200000000000000e+00
+\t-1.150000000000000e-03
+ 1\t1.000000000000000e-06
+\t1.199999870746808e+00
+\t8.300000000000000e-03
+\t1.190000000000000e+00
+\t-1.160000000000000e-03
+"
+    close $handle
+}

@@ -118,3 +118,25 @@ priority beside a CI run), so the testbench gave no figure. The cause was not fo
 stall at slow (the note on HBT timesteps) is the nearest case. Copies of sample 8's deck with
 trtol 2 or 3, or with gmin 1e-11, were started and stopped unfinished to give a CI run the processor.
 The case stands in signoff/pending as crossing_gm_re_op.
+
+## gm_re from the wake
+
+The project's CI stopped commit bca7a99 at its limit of two hours, in signoff/lna.toml's planted faults:
+the rows had taken 3282 s, and ref_unit_short runs the gm_re row's 90 samples one at a time. A copy of
+gm_re's tt sample 1 from the CI run of 9dfa249 took 57 s alone on this machine, 56 of them in the 20 us
+transient. Of that transient's 2368 accepted steps, 1938 fall in the first 50 ns, where every node starts
+at 0 V with the supplies already up. Shorter transients saved little (1 us still took about 35 s), and
+ngspice's `optran` leaves method and ramp settings aside: `method=gear` changed nothing, and a supply
+and en ramped together over 300 ns ended that transient with the core off, although the ramp
+testbench with a 300 ns supply ramp, run by hand, settled 0.44 us after the ramp.
+
+The circuit's own wake is cheaper to simulate. ngspice's search converges with en low, a 2 ns edge on
+en then wakes the core, and the node voltages 1 us later seed the search with en high, which converges
+at once and settles the HBTs' self-heating (`command::run_woken`). With KLU in place of Sparse, tt
+sample 1 took about 20 s and read gm R_E within 3 parts in 10^7 of the 20 us transient. By hand, on the
+90 samples of that run, gm R_E agreed within 4 parts in 10^6 wherever it converged. Five samples did
+not: the search with en low failed in tt samples 5 and 18 (its own transient stopped on 'timestep too
+small'), and the seeded search failed in fast samples 7, 24 and 28, where raising itl1 to 300 or 1000
+did not help. gm_re.tcl then runs the deck as written, with the 20 us transient from the supplies on,
+and prints `op_from_wake = 0` beside the figures; the failed attempt's reason is in the run folder as
+gm_re.woken.failed.

@@ -195,16 +195,19 @@ proc command::last_voltages {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    if {![regexp {No\. Variables:\s*(\d+)} $text -> count]
-        || ![regexp {\nVariables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> names values]} {
+    # split by lines: a regular expression across the whole file takes seconds on a raw file of the extraction
+    set lines [split $text "\n"]
+    set first [lsearch -regexp $lines {^Variables:\s*$}]
+    set start [lsearch -regexp $lines {^Values:\s*$}]
+    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count] || $first < 0 || $start < $first} {
         error "$path is no ASCII raw file"
     }
     set kinds {}
-    foreach line [split [string trim $names] "\n"] {
+    foreach line [lrange $lines $first+1 $start-1] {
         lassign [regexp -all -inline {\S+} $line] index name kind
         lappend kinds $name $kind
     }
-    set numbers [regexp -all -inline {\S+} $values]
+    set numbers [regexp -all -inline {\S+} [join [lrange $lines $start+1 end] " "]]
     set width [expr {$count + 1}]
     if {[llength $kinds] != 2 * $count || [llength $numbers] == 0 || [llength $numbers] % $width != 0} {
         error "$path holds [llength $numbers] values for [expr {[llength $kinds] / 2}] of $count variables"

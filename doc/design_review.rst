@@ -325,8 +325,9 @@ that extraction.
        zero-ohm branches made the whole LNA's operating point fail in about one mismatch sample in ten.
      - serious
      - ngspice's search still fails in some samples, and its own transient fallback starts from the
-       failed search's NaN. The enabled operating point of wake, ramp, gm_re and saturation is now
-       found by a transient of 20 us from the supplies on (``optran 0 0 0``), as the circuit finds it.
+       failed search's NaN. The enabled operating point of wake, ramp and saturation is now found by a
+       transient of 20 us from the supplies on (``optran 0 0 0``), as the circuit finds it. gm_re seeds
+       the search from the circuit's wake out of power-down, and runs that transient where the seed fails.
        ngspice linearises wrongly after such an operating point, so the model's decks, loops, ac, noise,
        two_tone, base_z and the core's own core_loop hand it to the search as nodesets (the note on the
        enabled operating point).

@@ -79,36 +79,34 @@ to be run by hand beforehand.
 | `make plots` | the datasheet's curves from `build/sweeps` | gnuplot (installed if missing) |
 | `make datasheet` | the datasheet and the headline table below, from a whole run (`FROM=` a clone that `.ci/run` ran in) | tcllib (installed if missing) |
 
-`make check` is the test command, and `.ci/run` calls it on a clean clone. On the project's CI,
-`.ci/run` took 97 minutes for commit 9e8defa, 59 of them for the planted faults of signoff/lna.toml. On
-8 cores here, commit 9dfa249 ran with the gm_re runs of `make crossings` beside it at the lowest
-priority for its first 53 minutes, four copies of one of those runs for nine minutes more, and the
-lna_core, startup and tank configurations run in a second clone during its faults: `signoff run
-signoff/lna.toml` took 75 minutes for its rows alone. That is far over the 30 minutes that CI should
-take, and it is not met. Most of the faults' time is ref_unit_short, which runs the gm_re row's 90
-samples again one at a time, about a minute each here, past signoff's 60 minutes for a fault, so
-signoff/lna.toml doubles signoff's time-outs (`patience = 2`). gm_re, wake, ramp and saturation each
-find their operating point by a 20 us transient from the supplies on in every run, because ngspice's
-search fails in some samples of the extraction with wiring resistance; the cheaper ways tried are in the
-note on the enabled operating point. `make` took 7.6 minutes on a fresh clone of 4c85f88, and one
-testbench at one corner, such as `signoff sim signoff/lna.toml ac --corner tt`, from seconds to a few
-minutes. `make sweeps` took 41 minutes at commit 1ea275e. The testbenches of the CI run of 35b0cd8,
-whose signoff/lna.toml and circuits are those of 4c85f88, with nothing beside it but three single-thread
-ngspice runs of under two minutes each, every corner and sample added up (from the run folders' file
-times):
+`make check` is the test command, and `.ci/run` calls it on a clean clone. The project's CI stopped
+commit bca7a99 at its limit of two hours, in the planted faults of signoff/lna.toml, after 3282 s on
+that configuration's rows. On 8 cores here, with nothing beside it, `.ci/run` took 76 minutes for
+commit 7615a82: 39 for signoff/lna.toml's rows, 35 for its planted faults and 2 for the rest.
+That is far over the 30 minutes that CI should take, and it is not met. Most of the faults' time is
+ref_unit_short, which runs the gm_re row's 90 samples again one at a time, about 23 s each, and
+signoff/lna.toml doubles signoff's time-outs (`patience = 2`) for it. gm_re seeds ngspice's search
+from the circuit's wake out of power-down, and in 5 of its 90 runs, where that seed failed, fell back
+on a 20 us transient from the supplies on. wake, ramp and saturation find their operating point by
+that transient in every run, because ngspice's search fails in some samples of the extraction with
+wiring resistance (the note on the enabled operating point). `make` took 7.6 minutes on a fresh clone
+of 4c85f88, and one testbench at one corner, such as `signoff sim signoff/lna.toml ac --corner tt`,
+from seconds to a few minutes. `make sweeps` took 41 minutes at commit 1ea275e. The testbenches of
+signoff/lna.toml's rows in that run of 7615a82, every corner and sample added up from the run folders'
+file times, with signoff running eight at once:
 
 | Testbench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| wake | 33 | 54 | 3.2 |
-| gm_re | 90 | 48 | 0.7 |
-| function | 3 | 28 | 13.1 |
-| ramp | 30 | 27 | 1.0 |
-| model | 3 | 23 | 8.0 |
-| two_tone | 3 | 19 | 6.6 |
-| loops | 3 | 3.3 | 1.3 |
-| re_sweep (eight points at once) | 1 | 2.2 | 2.2 |
-| ac, noise, saturation | 9 | 5.7 | 0.8 |
-| flow | 1 | 0.9 | 0.9 |
+| wake | 33 | 74 | 3.6 |
+| function | 3 | 56 | 22.8 |
+| ramp | 30 | 44 | 2.2 |
+| two_tone | 3 | 38 | 13.4 |
+| model | 3 | 38 | 12.8 |
+| gm_re | 90 | 37 | 1.4 |
+| loops | 3 | 7.3 | 2.8 |
+| re_sweep (eight points at once) | 1 | 4.3 | 4.3 |
+| ac, noise, saturation | 9 | 9.3 | 1.3 |
+| flow | 1 | 1.2 | 1.2 |
 | logic, reset | 2 | under 0.1 | under 0.1 |
 
 The figures come from these netlists:

@@ -9,8 +9,10 @@ crossings of supply against temperature. The figures below come from the two `si
 patience, with the core extracted from its layout with its wiring resistance, as in signoff/lna.toml,
 the other blocks from their schematics, and the wire inductances of circuits/lna.spice. Both ran at the
 lowest priority beside a CI run. In the first, every operating point converged, and one wake run, sample
-1 at ss_cold_high, stalled at trtol 4 and ran with trtol 3 (the note on HBT timesteps); in the second,
-four gm_re samples at ss_hot_high gave no figure (below).
+1 at ss_cold_high, stalled at trtol 4 and ran with trtol 3 (the note on HBT timesteps). In the second,
+four gm_re samples at ss_hot_high gave no figure, so that crossing's row comes from `signoff sim
+crossings/lna_crossings.toml gm_re --corner ss_hot_high` on commit 7615a82, whose gm_re testbench seeds
+its operating point from the wake (below).
 
 | Crossing | Process | vdd | Temperature | rsil | cap_cmim | HBT |
 |---|---|---|---|---|---|---|
@@ -56,14 +58,14 @@ gm R_E over 30 mismatch samples at the crossings of supply against temperature:
 | tt_cold_high | 30 | 0.3167 to 0.3494 | 0.3148 to 0.3595 |
 | tt_hot_low | 30 | 0.3143 to 0.3408 | 0.3123 to 0.3487 |
 | tt_hot_high | 30 | 0.3136 to 0.3400 | 0.3116 to 0.3479 |
-| ss_hot_high | **26** | 0.3146 to 0.3380 | 0.3130 to 0.3475 (of 26) |
+| ss_hot_high | 30 | 0.3146 to 0.3413 | 0.3126 to 0.3490 |
 | ff_cold_low | 30 | 0.3172 to 0.3494 | 0.3152 to 0.3598 |
 
-At ss_hot_high, samples 8, 14, 16 and 17 gave no figure: the testbench's 20 us transient from the
-supplies on, which stands in for ngspice's operating point search (the note on the enabled operating
-point), stopped on 'timestep too small' after six to seven minutes, at the lowest priority beside a CI
-run. So signoff printed the row gm_re_spread_crossings as not measured, and the case is listed in
-signoff/pending.
+At ss_hot_high on 9dfa249, samples 8, 14, 16 and 17 gave no figure: the testbench's 20 us transient
+from the supplies on, which then stood in for ngspice's operating point search (the note on the enabled
+operating point), stopped on 'timestep too small'. On 7615a82 the search seeded from the wake converged
+in 21 of the 30 samples, those four among them. In the other nine the seeded search, or in one the
+search with en low, failed, and the 20 us transient that the testbench then runs converged in each.
 
 ## The base buffer's loop
 

@@ -117,7 +117,8 @@ after six to seven minutes (the samples that converged took about 2.5 minutes, b
 priority beside a CI run), so the testbench gave no figure. The cause was not found; the wake testbench's
 stall at slow (the note on HBT timesteps) is the nearest case. Copies of sample 8's deck with
 trtol 2 or 3, or with gmin 1e-11, were started and stopped unfinished to give a CI run the processor.
-The case stands in signoff/pending as crossing_gm_re_op.
+On commit 7615a82, where gm_re seeds its operating point from the wake (below), all 30 samples at
+ss_hot_high gave a figure, those four from the wake's seed (the Crossings document).
 
 ## gm_re from the wake
 
@@ -125,10 +126,10 @@ The project's CI stopped commit bca7a99 at its limit of two hours, in signoff/ln
 the rows had taken 3282 s, and ref_unit_short runs the gm_re row's 90 samples one at a time. A copy of
 gm_re's tt sample 1 from the CI run of 9dfa249 took 57 s alone on this machine, 56 of them in the 20 us
 transient. Of that transient's 2368 accepted steps, 1938 fall in the first 50 ns, where every node starts
-at 0 V with the supplies already up. Shorter transients saved little (1 us still took about 35 s), and
-ngspice's `optran` leaves method and ramp settings aside: `method=gear` changed nothing, and a supply
-and en ramped together over 300 ns ended that transient with the core off, although the ramp
-testbench with a 300 ns supply ramp, run by hand, settled 0.44 us after the ramp.
+at 0 V with the supplies already up. Shorter transients saved little (1 us still took about 30 s). A
+supply and en ramped together over 300 ns inside that transient ended it with the core off, although
+the ramp testbench with a 300 ns supply ramp, run by hand, settled 0.44 us after the ramp, so no ramp
+was kept.
 
 The circuit's own wake is cheaper to simulate. ngspice's search converges with en low, a 2 ns edge on
 en then wakes the core, and the node voltages 1 us later seed the search with en high, which converges
@@ -140,3 +141,6 @@ small'), and the seeded search failed in fast samples 7, 24 and 28, where raisin
 did not help. gm_re.tcl then runs the deck as written, with the 20 us transient from the supplies on,
 and prints `op_from_wake = 0` beside the figures; the failed attempt's reason is in the run folder as
 gm_re.woken.failed.
+
+In the CI run of 7615a82 here the row's 90 gm_re runs fell back in 5, ref_unit_short's in 9, and
+signoff/lna.toml's planted faults took 35 minutes, against 88 in the run of 9dfa249.

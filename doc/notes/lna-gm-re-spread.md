@@ -83,5 +83,5 @@ row's 30 samples to 0.30 and 0.37 at tt, slow and fast, and `gm_re_spread_crossi
 crossing of `make crossings`, including supply against temperature at each process.
 
 At the twelve crossings of `make crossings` (run on commits 38d68f9 and 9dfa249, whose circuits are
-those of c3c6057) the mean less and plus three sigma lie between 0.311 and 0.362; at ss_hot_high only 26
-of the 30 samples gave a figure (doc/crossings.md).
+those of c3c6057, with ss_hot_high run again on 7615a82, where all 30 samples gave a figure) the mean
+less and plus three sigma lie between 0.311 and 0.362 (the Crossings document).

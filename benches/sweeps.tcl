@@ -180,9 +180,9 @@ foreach word [lrange [string trim [slurp [file join [dict get $fits tt folder] m
 set model_deck [dict get $fits tt model]
 set transistor_deck [dict get $fits tt transistors]
 
-# Spacings from 13.3 MHz, whose windows are whole numbers of 2 ps steps. The band is 2.40 to 2.48 GHz,
-# so 80 MHz is the widest pair in band; 160 MHz puts the lower tone out of band at 2.28 GHz. The model
-# runs only at or above its fit's lowest valid spacing at that corner.
+# Spacings from 13.3 MHz, whose windows are whole numbers of 2 ps steps. The lower tone sits below the
+# 2.40 to 2.48 GHz band from 80 MHz (2.36 GHz), and at 2.28 GHz for 160 MHz. The model runs only at or
+# above its fit's lowest valid spacing at that corner.
 set spacings {13.3333333333e6 20e6 40e6 80e6 160e6}
 set runs {}
 foreach corner $corners {

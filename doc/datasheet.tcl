@@ -314,6 +314,19 @@ foreach corner $corner_rows {
 # the curves' run, written by doc/plots.tcl
 set curves_run [string trim [slurp [file join $root doc plots run.txt]]]
 
+# curves of another commit whose circuits or layout differ from the signoff run's are not this design's
+if {![regexp {make sweeps on commit ([0-9a-f]+)} $curves_run -> sweeps_commit]} {
+    fail "doc/plots/run.txt names no commit of make sweeps"
+}
+set run_commit [string trim [exec git -C $tree rev-parse HEAD]]
+set curves_stale ""
+if {[catch {exec git -C $root diff --quiet $sweeps_commit $run_commit -- circuits layout} message options]} {
+    if {[lindex [dict get $options -errorcode] end] != 1} {
+        fail "git cannot compare $sweeps_commit with $run_commit: $message"
+    }
+    set curves_stale " The circuits or the core's layout changed after that commit, so the curves, the\ntable and the figures quoted with them are not those of the current design."
+}
+
 # rows of a sweep table beside the plots, each a list of its fields
 proc sweep_rows {name fields} {
     global root
@@ -355,14 +368,14 @@ proc least {values} {
     return $text
 }
 
-# IIP3 over tone spacing: the worst in band (to 80 MHz) and at 160 MHz, each corner, against the
+# IIP3 over tone spacing: the worst from 13.3 to 80 MHz and at 160 MHz, each corner, against the
 # iip3 row's limit
 if {[catch {dict get [limits::row $root [file join $root signoff lna.toml] iip3] min} iip3_min]} {
     fail "signoff/lna.toml gives no minimum of the iip3 row: $iip3_min"
 }
 set in_band_below {}
 set out_of_band_below {}
-set spacing_text "| Corner | Transistors, worst in band | Transistors, 160 MHz | Model, worst in band | Model, 160 MHz |\n|---|---|---|---|---|\n"
+set spacing_text "| Corner | Transistors, worst from 13.3 to 80 MHz | Transistors, 160 MHz | Model, worst from 13.3 to 80 MHz | Model, 160 MHz |\n|---|---|---|---|---|\n"
 foreach corner {tt slow fast} {
     set band_t {}
     set band_m {}
@@ -399,7 +412,7 @@ foreach corner {tt slow fast} {
     }
 }
 set spacing_words ""
-foreach {list words} [list $in_band_below "in band" $out_of_band_below "at 160 MHz"] {
+foreach {list words} [list $in_band_below "from 13.3 to 80 MHz" $out_of_band_below "at 160 MHz"] {
     if {$list ne ""} {
         append spacing_words "The transistors' IIP3 $words falls below the iip3 row's $iip3_min dBm at [join $list { and }]. "
     } else {
@@ -546,7 +559,7 @@ $rows_text$blocks_text
 The curves and the table below are not from the signoff run above. They come from a run of
 \`make sweeps\` of their own, drawn by \`make plots\`. The model was fitted by its testbench at each
 corner and driven with the same tones, levels and window as the transistors. The sweeps of input power
-and gm R_E are at tt. $curves_run.
+and gm R_E are at tt. $curves_run.$curves_stale
 
 !\[S11 and gain against frequency\](plots/ac.png)
 
@@ -555,10 +568,10 @@ $power_text
 
 !\[IM3 and IIP3 against input power\](plots/iip3_power.png)
 
-IIP3 falls as the tones move apart beyond 20 MHz. The band is 2.40 to 2.48 GHz, so 80 MHz is the widest pair in band,
-and at 160 MHz the lower tone is out of band at 2.28 GHz. The figure is the worse of -40 and -30 dBm per
-tone, as in the iip3 row, over 13.3, 20, 40 and 80 MHz in band. The model runs only at or above its
-fit's lowest valid spacing at that corner.
+IIP3 falls as the tones move apart beyond 20 MHz. The tones sit at 2.44 GHz and 2.44 GHz minus the
+spacing, so at 80 MHz the lower tone, 2.36 GHz, is below the 2.40 to 2.48 GHz band, and at 160 MHz it
+is at 2.28 GHz. The figure is the worse of -40 and -30 dBm per tone, as in the iip3 row, over 13.3, 20,
+40 and 80 MHz. The model runs only at or above its fit's lowest valid spacing at that corner.
 
 $spacing_text
 $spacing_words

@@ -141,14 +141,14 @@ HBT section as the datasheet lists them.
 
 <!-- headline table: typed out by make datasheet -->
 
-From the CI run of 9dfa249 on a clean clone (signoff/lna.toml finished 2026-12-26 17:56 UTC; signoff/lna_core.toml, startup.toml and tank.toml run on a second clean clone of the same commit), which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+From the CI run of 7615a82 on a clean clone (finished 2026-12-26 22:44 UTC), which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | S11, worst 2.35 to 2.50 GHz | at most -10 dB | -24.98 | -19.52 | -22.79 | met |
 | gain into the mixer load, least 2.40 to 2.48 GHz | at least 10 dB | 18.94 | 17.4 | 16.03 | met |
 | NF at 2.44 GHz | at most 5 dB | 3.321 | 2.609 | 4.255 | met |
-| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.188 | -1.179 | 0.678 | met |
+| IIP3, worse of -40 and -30 dBm per tone | at least -3 dBm | 0.188 | -1.179 | 0.677 | met |
 | gm R_E, every mismatch sample | 0.30 to 0.37 | 0.3157 to 0.3451 | 0.3218 to 0.355 | 0.3123 to 0.3386 | met |
 | gm R_E, mean less and plus 3 sigma over the samples | 0.30 to 0.37 | 0.3139 to 0.3539 | 0.32 to 0.365 | 0.3103 to 0.3468 | met |
 | wake, en to core current within 5% | at most 1.0 us | 0.5212 | 0.7089 | 0.5382 | met |

@@ -91,7 +91,7 @@ PTAT core's delta-VBE rests on the model's extrapolation there (the note on Qb's
 
 ## Results
 
-Every figure in the tables of this section is from the CI run of 9dfa249 on a clean clone (signoff/lna.toml finished 2026-12-26 17:56 UTC; signoff/lna_core.toml, startup.toml and tank.toml run on a second clean clone of the same commit), which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
+Every figure in the tables of this section is from the CI run of 7615a82 on a clean clone (finished 2026-12-26 22:44 UTC), which ended SIGNOFF PASS on signoff/lna.toml and SIGNOFF PASS on signoff/lna_core.toml.
 The rows judge the design as built. 'Extracted core' means that lna_core was simulated from its
 layout's extraction (Magic, with its wiring resistance) with the base buffer, startup block and tank capacitor
 from their schematics. 'Model' is the Verilog-A model (model/lna.va) fitted at that corner from the
@@ -106,7 +106,7 @@ only, as its limits give.
 | s11 | S11, worst from 2.35 to 2.50 GHz | at most -10 dB | -24.98 | -19.52 | -22.79 | met | extracted core, other blocks schematic |
 | gain | voltage gain from the input pin into the mixer load, least from 2.40 to 2.48 GHz | at least 10 dB | 18.94 | 17.4 | 16.03 | met | extracted core, other blocks schematic |
 | nf | noise figure at 2.44 GHz, from .noise | at most 5 dB | 3.321 | 2.609 | 4.255 | met | extracted core, other blocks schematic |
-| iip3 | IIP3 from 2.40 and 2.44 GHz, worse IM3 product, each referred through the gain at its own frequency | at least -3 dBm | 0.188 | -1.179 | 0.678 | met | extracted core, other blocks schematic |
+| iip3 | IIP3 from 2.40 and 2.44 GHz, worse IM3 product, each referred through the gain at its own frequency | at least -3 dBm | 0.188 | -1.179 | 0.677 | met | extracted core, other blocks schematic |
 | gm_re | gm R_E of the input device from transistors at DC, every mismatch sample (30 mismatch samples) | 0.30 to 0.37 | 0.3157 to 0.3451 | 0.3218 to 0.355 | 0.3123 to 0.3386 | met | extracted core, other blocks schematic |
 | wake | core current within 5% of final after a real-edged enable | at most 1.0 us | 0.5212 | 0.7089 | 0.5382 | met | extracted core, other blocks schematic |
 | power | supply power, enabled, from a transient | at most 1.6 mW | 1.391 |  |  | met | extracted core, other blocks schematic |
@@ -117,7 +117,7 @@ only, as its limits give.
 | buffer_loop | phase margin of the base-buffer loop | at least 45 deg | 50 | 48.32 | 50.92 | met | extracted core, other blocks schematic |
 | rf_stability | Edwards-Sinsky mu of the amplifier, least from 0.1 to 20 GHz | at least 1 | 1.012 | 1.012 | 1.012 | met | extracted core, other blocks schematic |
 | startup | PTAT start-up: core current within 5% of final after a 10 us supply ramp ends, every mismatch sample (10 mismatch samples) | at most 1.0 us | 0 to 0 | 0 to 0 | 0 to 0 | met | extracted core, other blocks schematic |
-| model | IIP3 of the Verilog-A model against the transistors, same corner, magnitude of the difference | at most 3 dB | 1.893 | 0.907 | 1.714 | met | model against transistors (extracted core) |
+| model | IIP3 of the Verilog-A model against the transistors, same corner, magnitude of the difference | at most 3 dB | 1.893 | 0.907 | 1.713 | met | model against transistors (extracted core) |
 | logic_bench | failed checks of the wake sequencer's self-checking bench | at most 0 | 0 |  |  | met | RTL in Icarus |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | met | RTL in Icarus |
 | setup_slow | worst setup slack, slow corner | at least 0 ns | 22.4 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
@@ -125,10 +125,10 @@ only, as its limits give.
 | setup_fast | worst setup slack, fast corner | at least 0 ns | 22.88 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
 | hold_fast | worst hold slack, fast corner | at least 0 ns | 0.1459 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
 | routing | detailed-route violations | at most 0 | 0 |  |  | met | gate level, OpenROAD flow timed at its own slow and fast corners |
-| iip3_stretch | IIP3, stretch | at least 1 dBm | 0.188 | -1.179 | 0.678 | missed (stretch) | extracted core, other blocks schematic |
+| iip3_stretch | IIP3, stretch | at least 1 dBm | 0.188 | -1.179 | 0.677 | missed (stretch) | extracted core, other blocks schematic |
 | pd_current | supply current in power-down, from a transient, stretch | at most 100 nA |  |  | 511.7 | missed (stretch) | extracted core, other blocks schematic |
-| wake_mismatch | core current within 5% of final after a real-edged enable, every mismatch sample, so the fast-mode trim is seen (10 mismatch samples) | at most 1.0 us | 0.302 to 0.5395 | 0.6976 to 0.7169 | 0.2656 to 0.5574 | met | extracted core, other blocks schematic |
-| wake_gap | core current within 5% of final after en returns from a 125 ns low, the shortest that lna_wake gives | at most 1.0 us | 0.5081 | 0.6732 | 0.5376 | met | extracted core, other blocks schematic |
+| wake_mismatch | core current within 5% of final after a real-edged enable, every mismatch sample, so the fast-mode trim is seen (10 mismatch samples) | at most 1.0 us | 0.3019 to 0.5395 | 0.6974 to 0.7169 | 0.2656 to 0.5574 | met | extracted core, other blocks schematic |
+| wake_gap | core current within 5% of final after en returns from a 125 ns low, the shortest that lna_wake gives | at most 1.0 us | 0.5081 | 0.6731 | 0.5376 | met | extracted core, other blocks schematic |
 | function_ready | wake to ready in the function bench, lna_wake in d_cosim: 40 clocks at 32 MHz after en, and en within five clocks of wake | 1.25 to 1.41 us | 1.392 | 1.392 | 1.392 | met | extracted core, other blocks schematic |
 | gm_re_spread | gm R_E, mean less and plus three standard deviations over the gm_re row's mismatch samples (30 mismatch samples) | 0.30 to 0.37 | 0.3139 to 0.3539 | 0.32 to 0.365 | 0.3103 to 0.3468 | met | extracted core, other blocks schematic |
 | saturation | least VDS - VDSsat over the biased MOS devices named in the saturation testbench, enabled, so that none sits in triode | at least 50 mV | 123.1 | 57.02 | 58.81 | met | extracted core, other blocks schematic |
@@ -147,7 +147,8 @@ The blocks base_buffer, startup and tank are not drawn yet. Each has a configura
 The curves and the table below are not from the signoff run above. They come from a run of
 `make sweeps` of their own, drawn by `make plots`. The model was fitted by its testbench at each
 corner and driven with the same tones, levels and window as the transistors. The sweeps of input power
-and gm R_E are at tt. Drawn by doc/plots.tcl from the tables of: make sweeps on commit 1ea275e, started 2026-12-24 17:25 UTC.
+and gm R_E are at tt. Drawn by doc/plots.tcl from the tables of: make sweeps on commit 1ea275e, started 2026-12-24 17:25 UTC. The circuits or the core's layout changed after that commit, so the curves, the
+table and the figures quoted with them are not those of the current design.
 
 ![S11 and gain against frequency](plots/ac.png)
 
@@ -156,18 +157,18 @@ From -40 to -25 dBm per tone at tt, the transistors' IIP3 runs from 0.18 to 2.02
 
 ![IM3 and IIP3 against input power](plots/iip3_power.png)
 
-IIP3 falls as the tones move apart beyond 20 MHz. The band is 2.40 to 2.48 GHz, so 80 MHz is the widest pair in band,
-and at 160 MHz the lower tone is out of band at 2.28 GHz. The figure is the worse of -40 and -30 dBm per
-tone, as in the iip3 row, over 13.3, 20, 40 and 80 MHz in band. The model runs only at or above its
-fit's lowest valid spacing at that corner.
+IIP3 falls as the tones move apart beyond 20 MHz. The tones sit at 2.44 GHz and 2.44 GHz minus the
+spacing, so at 80 MHz the lower tone, 2.36 GHz, is below the 2.40 to 2.48 GHz band, and at 160 MHz it
+is at 2.28 GHz. The figure is the worse of -40 and -30 dBm per tone, as in the iip3 row, over 13.3, 20,
+40 and 80 MHz. The model runs only at or above its fit's lowest valid spacing at that corner.
 
-| Corner | Transistors, worst in band | Transistors, 160 MHz | Model, worst in band | Model, 160 MHz |
+| Corner | Transistors, worst from 13.3 to 80 MHz | Transistors, 160 MHz | Model, worst from 13.3 to 80 MHz | Model, 160 MHz |
 |---|---|---|---|---|
 | tt | -0.33 dBm | -2.17 dBm | -1.67 dBm | -3.02 dBm |
 | slow | -2.58 dBm | -4.04 dBm | -3.06 dBm | -4.41 dBm |
 | fast | 0.24 dBm | -1.83 dBm | -1.16 dBm | -2.73 dBm |
 
-The transistors' IIP3 in band holds -3 dBm or more at every corner. The transistors' IIP3 at 160 MHz falls below the iip3 row's -3 dBm at slow. 
+The transistors' IIP3 from 13.3 to 80 MHz holds -3 dBm or more at every corner. The transistors' IIP3 at 160 MHz falls below the iip3 row's -3 dBm at slow. 
 
 ![IIP3 against tone spacing](plots/iip3_spacing.png)
 

@@ -10,7 +10,7 @@ xload rfout vdd 0 mixer_load
 vsrc emf 0 dc 0
 rs emf rfin 50
 
-* KLU takes about a quarter less time than Sparse on the extraction
+* KLU: the same operating point as Sparse, a little sooner on the extraction
 .options klu
 
 .control

@@ -133,8 +133,8 @@ was kept.
 
 The circuit's own wake is cheaper to simulate. ngspice's search converges with en low, a 2 ns edge on
 en then wakes the core, and the node voltages 1 us later seed the search with en high, which converges
-at once and settles the HBTs' self-heating (`command::run_woken`). With KLU in place of Sparse, tt
-sample 1 took about 20 s and read gm R_E within 3 parts in 10^7 of the 20 us transient. By hand, on the
+at once and settles the HBTs' self-heating (`command::run_woken`). KLU in place of Sparse saved 5 to
+23% in copies run by hand, several at once, and read the same gm R_E. With KLU, tt sample 1 took about 20 s and read gm R_E within 3 parts in 10^7 of the 20 us transient. By hand, on the
 90 samples of that run, gm R_E agreed within 4 parts in 10^6 wherever it converged. Five samples did
 not: the search with en low failed in tt samples 5 and 18 (its own transient stopped on 'timestep too
 small'), and the seeded search failed in fast samples 7, 24 and 28, where raising itl1 to 300 or 1000

@@ -75,6 +75,17 @@ proc command::run {deck} {
     return $text
 }
 
+# {circuit control}: DECK's text before its .control line, and from that line on
+proc command::split_deck {deck} {
+    set handle [open $deck r]
+    set body [read $handle]
+    close $handle
+    if {![regexp -line -indices {^\.control\s*$} $body control]} {
+        error "no .control line in $deck"
+    }
+    return [list [string range $body 0 [expr {[lindex $control 0] - 1}]] [string range $body [lindex $control 0] end]]
+}
+
 # command::run with the deck's operating point seeded. A first run of the deck's circuit alone finds the
 # operating point by a transient of 20 us from the supplies on (`optran 0 0 0`), with each PWL source held
 # at its DC value, and prints every node's voltage; the deck then includes them as .nodeset lines, so that
@@ -85,13 +96,7 @@ proc command::run {deck} {
 proc command::run_seeded {deck} {
     set folder [file dirname $deck]
     set stem [file rootname [file tail $deck]]
-    set handle [open $deck r]
-    set body [read $handle]
-    close $handle
-    if {![regexp -line -indices {^\.control\s*$} $body control]} {
-        error "no .control line in $deck to seed"
-    }
-    set circuit [string range $body 0 [expr {[lindex $control 0] - 1}]]
+    lassign [split_deck $deck] circuit control
     set holds ""
     foreach {line name} [regexp -all -inline -line -nocase {^(v\S+)\s+\S+\s+\S+\s+dc\s+\S+\s+pwl\s*\(.*$} $circuit] {
         append holds "let seed_dc = @$name\[dc\]\nalter @$name\[pwl\] = \[ 0 \$&seed_dc 1 \$&seed_dc \]\n"
@@ -122,9 +127,8 @@ proc command::run_seeded {deck} {
     set handle [open $nodesets w]
     puts $handle [join $lines "\n"]
     close $handle
-    set body "[string range $body 0 [expr {[lindex $control 0] - 1}]].include \"$nodesets\"\n[string range $body [lindex $control 0] end]"
     set handle [open $deck w]
-    puts -nonewline $handle $body
+    puts -nonewline $handle "$circuit.include \"$nodesets\"\n$control"
     close $handle
     return [run $deck]
 }
@@ -141,13 +145,7 @@ proc command::run_seeded {deck} {
 proc command::run_woken {deck source} {
     set folder [file dirname $deck]
     set stem [file rootname [file tail $deck]]
-    set handle [open $deck r]
-    set body [read $handle]
-    close $handle
-    if {![regexp -line -indices {^\.control\s*$} $body control]} {
-        error "no .control line in $deck"
-    }
-    set circuit [string range $body 0 [expr {[lindex $control 0] - 1}]]
+    lassign [split_deck $deck] circuit control
     set wake [file join $folder $stem.wake.sp]
     set handle [open $wake w]
     puts -nonewline $handle "[edge_from_zero $circuit $source].control\ntran 10n 1u 0.99u 10n\nset filetype=ascii\nwrite $stem.wake.raw\n.endc\n.end\n"
@@ -165,7 +163,7 @@ proc command::run_woken {deck source} {
     puts $handle [join $lines "\n"]
     close $handle
 
-    set control [regsub -all -line {^optran\s.*\n} [string range $body [lindex $control 0] end] ""]
+    set control [regsub -all -line {^optran\s.*\n} $control ""]
     set woken [file join $folder $stem.woken.sp]
     set handle [open $woken w]
     puts -nonewline $handle "$circuit.include \"$nodesets\"\n$control"

@@ -97,6 +97,14 @@ check "wake: another ngspice error fails at once" \
 check "wake: a stall with every factor fails" \
     {[catch {wake_run::first_through {4 3 5} [list fake_wake [dict create 4 $stall 3 $stall 5 $stall]]} message] && [string match "*stalled with trtol 4, 3, 5*" $message]} "no error"
 
+# a deck splits at its .control line, and one without it fails
+netlist_cases::write [file join $scratch split.sp] "title\nvsup vdd 0 1.2\n.control\nop\n.endc\n.end"
+set got [command::split_deck [file join $scratch split.sp]]
+check "split: the circuit before .control, the rest from it" \
+    {[lindex $got 0] eq "title\nvsup vdd 0 1.2\n" && [string match ".control\nop\n.endc\n.end*" [lindex $got 1]]} "got '$got'"
+netlist_cases::write [file join $scratch split.sp] "title\nvsup vdd 0 1.2\n.end"
+check "split: a deck with no .control fails" {[catch {command::split_deck [file join $scratch split.sp]}]} "no error"
+
 # the wake's last point: node voltages only, from the last point, inner device nodes kept for the caller
 set path [file join $scratch wake.raw]
 netlist_cases::raw $path
